@@ -1,0 +1,98 @@
+"""Waveform measurements: period, peak-to-peak swing and start-up time."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and signal differ in shape")
+    if time.size < 3:
+        raise MeasurementError("too few samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("signal holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return time, value
+
+
+def rising_crossings(time, value, level=None):
+    """Times where the signal rises through level (default: its mean), by linear interpolation."""
+    time, value = _checked(time, value)
+    if level is None:
+        level = 0.5 * (value.max() + value.min())
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def period(time, value, start=None, min_cycles=20):
+    """Mean period over whole cycles after start; fewer than min_cycles is an error."""
+    time, value = _checked(time, value)
+    if start is not None:
+        keep = time >= start
+        time, value = time[keep], value[keep]
+    edges = rising_crossings(time, value)
+    cycles = len(edges) - 1
+    if cycles < min_cycles:
+        raise MeasurementError(f"{cycles} cycles found, at least {min_cycles} needed")
+    return (edges[-1] - edges[0]) / cycles
+
+
+def frequency(time, value, start=None, min_cycles=20):
+    return 1.0 / period(time, value, start, min_cycles)
+
+
+def cycle_swings(time, value):
+    """Peak-to-peak swing of each cycle between rising zero crossings, with the cycle's end time."""
+    time, value = _checked(time, value)
+    edges = rising_crossings(time, value, level=0.0)
+    if len(edges) < 2:
+        raise MeasurementError("signal does not oscillate about zero")
+    ends, swings = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        inside = (time >= first) & (time <= last)
+        if np.count_nonzero(inside) < 4:
+            raise MeasurementError("fewer than 4 samples in a cycle")
+        swings.append(value[inside].max() - value[inside].min())
+        ends.append(last)
+    return np.array(ends), np.array(swings)
+
+
+def swing(time, value, start=None, min_cycles=20):
+    """Mean peak-to-peak swing over the whole cycles after start."""
+    time, value = _checked(time, value)
+    if start is not None:
+        keep = time >= start
+        time, value = time[keep], value[keep]
+    ends, swings = cycle_swings(time, value)
+    if len(swings) < min_cycles:
+        raise MeasurementError(f"{len(swings)} cycles found, at least {min_cycles} needed")
+    return float(np.mean(swings))
+
+
+def settling_time(time, value, edge, fraction=0.9, final_cycles=20):
+    """Time from edge until the cycle swing first reaches fraction of its final value.
+
+    The final value is the mean over the last final_cycles cycles, and the signal must have
+    settled there: a mean more than 1% above that of the cycles before them is an error.
+    """
+    ends, swings = cycle_swings(time, value)
+    if len(swings) < 2 * final_cycles:
+        raise MeasurementError(f"{len(swings)} cycles, at least {2 * final_cycles} needed")
+    tail = swings[-final_cycles:]
+    final = float(np.mean(tail))
+    if final <= 0:
+        raise MeasurementError("no final swing")
+    before = swings[-2 * final_cycles:-final_cycles]
+    if abs(final - np.mean(before)) > 0.01 * final:
+        raise MeasurementError("swing has not settled by the end of the run")
+    reached = np.nonzero(swings >= fraction * final)[0]
+    return float(ends[reached[0]] - edge)

@@ -1,0 +1,91 @@
+import unittest
+
+import numpy as np
+
+from tacit_tank.measure import MeasurementError, frequency, period, settling_time, swing
+
+
+def sine(f=2.44e9, amplitude=0.3, stop=40e-9, step=5e-12, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * f * time + phase)
+
+
+def growing(edge=1e-9, tau=8e-9, final=0.35, f=2.44e9, stop=200e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    envelope = np.where(time < edge, 1e-3, final - (final - 1e-3) * np.exp(-(time - edge) / tau))
+    return time, envelope * np.sin(2 * np.pi * f * time)
+
+
+class Period(unittest.TestCase):
+    def test_known_frequency(self):
+        time, value = sine()
+        self.assertAlmostEqual(frequency(time, value) / 1e6, 2440.0, delta=0.05)
+        self.assertAlmostEqual(period(time, value), 1 / 2.44e9, delta=1e-15)
+
+    def test_half_frequency(self):
+        time, value = sine(f=1.22e9, stop=80e-9)
+        self.assertAlmostEqual(frequency(time, value) / 1e6, 1220.0, delta=0.05)
+
+    def test_offset_signal(self):
+        time, value = sine()
+        self.assertAlmostEqual(frequency(time, value + 1.2) / 1e6, 2440.0, delta=0.05)
+
+    def test_too_few_cycles(self):
+        time, value = sine(stop=5e-9)
+        with self.assertRaises(MeasurementError):
+            frequency(time, value)
+
+    def test_garbled(self):
+        time, value = sine()
+        value[100] = np.nan
+        with self.assertRaises(MeasurementError):
+            frequency(time, value)
+        with self.assertRaises(MeasurementError):
+            frequency(time[::-1], value)
+        with self.assertRaises(MeasurementError):
+            frequency(time, value[:-1])
+        with self.assertRaises(MeasurementError):
+            frequency([], [])
+
+
+class Swing(unittest.TestCase):
+    def test_peak_to_peak(self):
+        time, value = sine(amplitude=0.3)
+        self.assertAlmostEqual(swing(time, value), 0.6, delta=0.003)
+
+    def test_doubled(self):
+        time, value = sine(amplitude=0.6)
+        self.assertAlmostEqual(swing(time, value), 1.2, delta=0.006)
+
+    def test_flat(self):
+        time = np.arange(0.0, 40e-9, 5e-12)
+        with self.assertRaises(MeasurementError):
+            swing(time, np.zeros_like(time))
+
+
+class Settling(unittest.TestCase):
+    def test_known_t90(self):
+        # 90% of the envelope after ln(10) time constants
+        time, value = growing(tau=8e-9)
+        expected = 8e-9 * np.log((0.35 - 1e-3) / (0.1 * 0.35))
+        self.assertAlmostEqual(settling_time(time, value, 1e-9), expected, delta=0.5e-9)
+
+    def test_slower_growth(self):
+        time, value = growing(tau=16e-9, stop=400e-9)
+        expected = 16e-9 * np.log((0.35 - 1e-3) / (0.1 * 0.35))
+        self.assertAlmostEqual(settling_time(time, value, 1e-9), expected, delta=0.5e-9)
+
+    def test_edge_moves_result(self):
+        time, value = growing(edge=10e-9)
+        early = settling_time(time, value, 1e-9)
+        late = settling_time(time, value, 10e-9)
+        self.assertAlmostEqual(early - late, 9e-9, delta=1e-12)
+
+    def test_not_settled(self):
+        time, value = growing(tau=60e-9, stop=100e-9)
+        with self.assertRaises(MeasurementError):
+            settling_time(time, value, 1e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
