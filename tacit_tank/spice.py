@@ -83,3 +83,17 @@ def figure(name, value, digits=5):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no value")
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def retargeted(env, vdd, temp, name="retargeted"):
+    """A copy of env whose header runs at another supply and temperature, same process and seed."""
+    text = env.header.read_text()
+    text, temps = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M | re.I)
+    text, supplies = re.subn(r"^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text, flags=re.M | re.I)
+    if temps != 1 or supplies != 1:
+        raise SimulationError(f"header {env.header.name}: expected one .temp and one .param vdd line")
+    header = env.folder / f"{name}_header.spice"
+    header.write_text(text)
+    other = Environment(header, env.netlist, env.folder)
+    other.vdd, other.temp, other.corner = vdd, temp, env.corner
+    return other

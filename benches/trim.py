@@ -1,0 +1,28 @@
+#!/usr/bin/env python3
+"""trim bench: the production trim on the transistors at 0.6 V tuning."""
+
+import sys
+
+from tacit_tank.macro import oscillation
+from tacit_tank.measure import MeasurementError
+from tacit_tank.spice import Environment, SimulationError, figure
+from tacit_tank.trim import TrimError, trim
+
+VTUNE = 0.6
+
+
+def main():
+    env = Environment()
+    result = trim(lambda code: oscillation(env, code, VTUNE)[0])
+    figure("code", result.code)
+    figure("f_mhz", result.f_mhz, 6)
+    figure("err_mhz", result.error_mhz)
+    figure("transients", len(result.measured) + 1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""tune bench: trim at 1.2 V and 25 C, then hold the code and sweep the tuning port here."""
+
+import sys
+
+from tacit_tank.macro import oscillation
+from tacit_tank.measure import MeasurementError
+from tacit_tank.spice import Environment, SimulationError, figure, retargeted
+from tacit_tank.trim import TrimError, trim
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 25.0
+TUNING = (0.2, 0.6, 1.0)
+
+
+def main():
+    env = Environment()
+    tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
+    code = trim(lambda code: oscillation(tester, code, 0.6, tag="_trim")[0]).code
+    figure("code", code)
+
+    frequencies = {}
+    for vtune in TUNING:
+        frequencies[vtune] = oscillation(env, code, vtune)[0]
+        figure(f"f_{int(vtune * 10):02d}_mhz", frequencies[vtune], 6)
+    figure("f_low_mhz", min(frequencies[0.2], frequencies[1.0]), 6)
+    figure("f_high_mhz", max(frequencies[0.2], frequencies[1.0]), 6)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError, TrimError) as error:
+        print(f"tune: {error}", file=sys.stderr)
+        sys.exit(1)
