@@ -187,9 +187,14 @@ def main():
         if len(found) != 1:
             raise AnalysisError(f"code {code}: {len(found)} resonances")
         small[code] = found[0][0] / 1e6
-    f_transient, _ = oscillation(env, CENTRE_CODE, CENTRE_VTUNE)
-    shift = f_transient / small[CENTRE_CODE]
-    figure("large_signal_shift_pct", (1 - shift) * 100)
+    # A macro that does not oscillate still gets its ratio judged, at codes from small-signal f.
+    try:
+        f_transient, _ = oscillation(env, CENTRE_CODE, CENTRE_VTUNE)
+        shift = f_transient / small[CENTRE_CODE]
+        figure("large_signal_shift_pct", (1 - shift) * 100)
+    except MeasurementError as error:
+        print(f"negr: no oscillation at code {CENTRE_CODE} ({error}), codes from small-signal f", file=sys.stderr)
+        shift = 1.0
     estimated = {code: f * shift for code, f in small.items()}
     upper = max([code for code, f in estimated.items() if f >= TARGET_MHZ], default=0)
     codes = sorted({upper, min(upper + 1, 31)})

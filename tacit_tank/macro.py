@@ -11,6 +11,7 @@ EDGE = "100p"
 LOAD = "0.3p"
 SETTLE_NS = 20.0
 RUN_NS = 40.0
+STEP_PS = 2
 
 
 def bits(code):
@@ -87,7 +88,7 @@ def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag=""):
         *start,
         ".control",
         "save v(outp) v(outn)",
-        f"tran 2p {stop_ns}n 0 2p uic",
+        f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p uic",
         f"wrdata {data.name} v(outp)-v(outn)",
         ".endc",
     ])

@@ -14,6 +14,12 @@ _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too s
                     r"unable to open|no such command|undefined parameter|too (few|many) parameters", re.I)
 _STEPS_LIMIT = 4000000
 
+# The kit's sg13_hv_svaricap holds a well diode (dsubw, vj = 0.1) whose default temperature update drives
+# its junction potential negative above about 50 C, so every run at 85 C with the well away from ground
+# ends in NaN. Its cta is a tlevc = 1 coefficient, so we switch each copy of that model to tlevc = 1.
+VARICAP = "sg13_hv_svaricap"
+VARICAP_DIODE = "dsubw"
+
 
 class SimulationError(RuntimeError):
     pass
@@ -32,6 +38,13 @@ class Environment:
         self.runs = 0
 
     def deck(self, title, body):
+        library = [self.netlist.read_text()] + [path.read_text() for path in TOP_FILES]
+        fixes = [f"altermod {path}:{VARICAP_DIODE} tlevc=1" for path in instances_of(VARICAP, body, library)]
+        if fixes:
+            body, found = re.subn(r"^\.control\s*$", lambda match: "\n".join([".control", *fixes]), body,
+                                  count=1, flags=re.M | re.I)
+            if not found:
+                raise SimulationError(f"{title}: a deck with a varicap needs a control block")
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {path}" for path in TOP_FILES]
         lines += [".option method=gear reltol=1e-4", body, ".end", ""]
@@ -50,6 +63,58 @@ class Environment:
         if result.returncode != 0 or bad:
             raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(bad[:3])}")
         return text
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def _instances(lines):
+    """(instance, subcircuit) for every X line."""
+    found = []
+    for line in lines:
+        if line[0] in "xX":
+            words = [word for word in line.split() if "=" not in word]
+            found.append((words[0].lower(), words[-1].lower()))
+    return found
+
+
+def instances_of(target, body, library):
+    """Hierarchical paths (x1.xvar.xcv1) of every instance of subcircuit target reached from body."""
+    subcircuits = {}
+    for text in library:
+        name = None
+        for line in _logical_lines(text):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                name, subcircuits[line.split()[1].lower()] = line.split()[1].lower(), []
+            elif word == ".ends":
+                name = None
+            elif name:
+                subcircuits[name].append(line)
+    top = [line for line in _logical_lines(body) if not line.startswith(".")]
+
+    paths = []
+
+    def walk(lines, prefix, depth):
+        if depth > 20:
+            raise SimulationError("subcircuit hierarchy too deep or recursive")
+        for instance, subcircuit in _instances(lines):
+            path = prefix + instance
+            if subcircuit == target.lower():
+                paths.append(path)
+            elif subcircuit in subcircuits:
+                walk(subcircuits[subcircuit], path + ".", depth + 1)
+
+    walk(top, "", 0)
+    return paths
 
 
 def read_table(path, columns):

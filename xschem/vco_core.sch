@@ -27,18 +27,18 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {same as M1, drawn as a common-centroid pair} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=C1P model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=C1P model=cap_cmim w=27.4u l=27.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 170 0 0 {name=l9 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} -200 230 0 0 {name=l10 sig_type=std_logic lab=SP}
-T {C1 1.18 pF, with Cgs of M1 near C2} -180 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2P model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
+T {C1 1.13 pF, with Cgs of M1 near C2; C1 and C2 set code 16 on 2440 MHz in the transient} -180 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2P model=cap_cmim w=30.4u l=30.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {C2 1.44 pF: Cs holds 55% of the side} 20 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1N model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+T {C2 1.39 pF: Cs holds 55% of the side} 20 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1N model=cap_cmim w=27.4u l=27.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 0 {name=l13 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l14 sig_type=std_logic lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2N model=cap_cmim w=31u l=31u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2N model=cap_cmim w=30.4u l=30.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l15 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CDEC1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}

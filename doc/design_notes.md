@@ -38,3 +38,48 @@ writes every node with `wrnodev`, and the transient reads those lines back with 
 0.5 mV apart and runs with uic, so no coil current is invented. The seed decays to 0.14 mV by
 EN + 2 ns (tt), because the core needs most of a nanosecond after the edge to pull its sources down
 and reach its gain.
+
+## Every run at 85 C ended in NaN
+
+The first `negr` run at tt and 85 C stopped with non-finite admittances, and transients at 85 C
+stopped with "timestep too small". The cause is in the kit's sg13_hv_svaricap. Its well-to-substrate
+diode (dsubw) has vj = 0.1 V and ngspice's default temperature update (tlevc = 0), which drives the
+junction potential below zero above about 50 C. The depletion capacitance is then NaN whenever the
+well sits above the substrate. The model card's cta is a tlevc = 1 coefficient, so the card was written
+for that update. Every deck that holds the varactor now switches each copy of dsubw to tlevc = 1 with
+`altermod` (in `tacit_tank/spice.py`). The diode only loads the well node, which is a common-mode node of
+the tank. With the fix, `negr` at tt and 85 C gives a start-up ratio of 2.18
+(`signoff sim ... negr --corner tt`, schematic).
+
+## Code 16 below 2440 MHz
+
+The transient at code 16 and 0.6 V ran at 2415 MHz (tt, schematic, all five cells), 1% low, and the
+trim landed on code 13. C1 and C2 were both cut by 4% in area (28 um to 27.4 um and 31 um to
+30.4 um square), which keeps the divider's share. Code 16 then ran at 2438.3 MHz and `trim` chose
+code 16 with 1.7 MHz error (tt). The start-up ratio at the trimmed codes fell from 2.36 to 2.32 at tt.
+
+## Tuning reach short of the tuning rows
+
+With the code held, 0.2 V to 1.0 V tunes from 2417 MHz to 2466 MHz at tt and 25 C (schematic), a span
+of 50 MHz against the 84 MHz the tuning rows need before any trim residual or drift. Two attempts
+are recorded.
+
+| Attempt | Change | f(0.2 V) | f(0.6 V) | f(1.0 V) | Span |
+|---|---|---|---|---|---|
+| 1 | first cut: Nx = 8, gates at VB = 0.63 V | 2416.7 | 2438.3 | 2466.4 | 49.7 |
+| 2a | gates at 0.45 V | 2425.1 | 2450.5 | 2478.5 | 53.4 |
+| 2b | gates at 0.30 V | 2433.5 | 2461.0 | 2487.6 | 54.1 |
+| 2c | gates at 0.30 V, Nx = 10 | 2393.9 | 2424.8 | 2455.1 | 61.2 |
+| 2d | gates at 0.15 V, Nx = 10 | 2404.6 | 2436.5 | 2464.1 | 59.5 |
+
+Frequencies are in MHz, at tt and 25 C, code 16, from 40 ns transients of the whole macro on the
+schematic. Attempt 2 held the gate bias with an ideal source in a copy of the varactor netlist, to find
+the bias alone. It was not taken into the design.
+
+The limit is the varactor itself. Its small-signal capacitance at 2.44 GHz goes from 119 fF to 237 fF
+(Nx = 8) over -1.5 V to +1.5 V of gate-to-well voltage, and from 168 fF to 225 fF over the 0.8 V that
+VTUNE spans. The 1.2 Vpp tank swing averages it further. To double the span the varactor would need
+about twice its present 18% of the side's capacitance, and that share can only come from the divider,
+which sets the start-up ratio (2.18 at the worst temperature now). The bank's off-state floor (426 fF
+at code 16 against its 200 fF budget) is the only other place to find room, and the third attempt
+trades bank Q for a smaller switch to make that room.
