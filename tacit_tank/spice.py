@@ -117,29 +117,27 @@ def instances_of(target, body, library):
     return paths
 
 
-def read_table(path, columns):
-    """Read a wrdata file: pairs of (scale, value) columns; returns scale and the value columns."""
+def _read_data(path, columns, width):
     path = Path(path)
     if not path.exists():
         raise SimulationError(f"{path.name}: no data written")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] == 0 or data.shape[1] != 2 * columns:
-        raise SimulationError(f"{path.name}: expected {columns} columns, found {data.shape[1] // 2}")
+    if data.shape[0] == 0 or data.shape[1] != width * columns:
+        raise SimulationError(f"{path.name}: expected {columns} columns, found {data.shape[1] / width:g}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path.name}: non-finite values")
+    return data
+
+
+def read_table(path, columns):
+    """Read a wrdata file: pairs of (scale, value) columns; returns scale and the value columns."""
+    data = _read_data(path, columns, 2)
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
 def read_complex(path, columns):
     """Read a wrdata file of complex vectors (scale, real, imag per column)."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationError(f"{path.name}: no data written")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] == 0 or data.shape[1] != 3 * columns:
-        raise SimulationError(f"{path.name}: expected {columns} complex columns, found {data.shape[1] / 3:g}")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path.name}: non-finite values")
+    data = _read_data(path, columns, 3)
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(columns)]
 
 

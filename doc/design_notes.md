@@ -61,7 +61,7 @@ code 16 with 1.7 MHz error (tt). The start-up ratio at the trimmed codes fell fr
 ## Tuning reach short of the tuning rows
 
 With the code held, 0.2 V to 1.0 V tunes from 2417 MHz to 2466 MHz at tt and 25 C (schematic), a span
-of 50 MHz against the 84 MHz the tuning rows need before any trim residual or drift. Two attempts
+of 50 MHz against the 84 MHz the tuning rows need before any trim residual or drift. Three attempts
 are recorded.
 
 | Attempt | Change | f(0.2 V) | f(0.6 V) | f(1.0 V) | Span |
@@ -71,15 +71,30 @@ are recorded.
 | 2b | gates at 0.30 V | 2433.5 | 2461.0 | 2487.6 | 54.1 |
 | 2c | gates at 0.30 V, Nx = 10 | 2393.9 | 2424.8 | 2455.1 | 61.2 |
 | 2d | gates at 0.15 V, Nx = 10 | 2404.6 | 2436.5 | 2464.1 | 59.5 |
+| 3a | bank switches 6 um (2 fingers), Nx = 10, gates at 0.30 V, trimmed to code 16 | 2413.0 | 2444.9 | 2476.1 | 63.1 |
+| 3b | bank switches 6 um, Nx = 10, gates at VB, trimmed to code 14 | 2413.5 | 2438.4 | 2472.0 | 58.5 |
+| 3c | bank switches 4 um, Nx = 10, gates at 0.30 V, trimmed to code 17 | 2412.2 | 2444.2 | 2475.5 | 63.2 |
 
-Frequencies are in MHz, at tt and 25 C, code 16, from 40 ns transients of the whole macro on the
-schematic. Attempt 2 held the gate bias with an ideal source in a copy of the varactor netlist, to find
-the bias alone. It was not taken into the design.
+Frequencies are in MHz, at tt and 25 C, code 16 unless the row names another, from 40 ns transients of the whole macro on the
+schematic. Attempts 2 and 3 held the gate bias with an ideal source in a copy of the varactor netlist, to
+find the bias alone, and were run on copies of the netlists. Attempt 3 moved the room freed by
+smaller bank switches into a larger varactor and ran the production trim first. None of them was
+taken into the design, and the start-up ratio of attempt 3 was not measured.
 
 The limit is the varactor itself. Its small-signal capacitance at 2.44 GHz goes from 119 fF to 237 fF
 (Nx = 8) over -1.5 V to +1.5 V of gate-to-well voltage, and from 168 fF to 225 fF over the 0.8 V that
-VTUNE spans. The 1.2 Vpp tank swing averages it further. To double the span the varactor would need
+VTUNE spans. The tank's swing averages it further. To double the span the varactor would need
 about twice its present 18% of the side's capacitance, and that share can only come from the divider,
 which sets the start-up ratio (2.18 at the worst temperature now). The bank's off-state floor (426 fF
-at code 16 against its 200 fF budget) is the only other place to find room, and the third attempt
-trades bank Q for a smaller switch to make that room.
+at code 16 against its 200 fF budget) is the only other place to find room, and attempt 3 shows that
+even a bank with a third of the switch width and all of the freed room given to the varactor reaches
+only 63 MHz.
+
+The shares make the same point. The side holds 1.42 pF at 2.44 GHz. In attempt 1 the varactor, about
+220 fF behind its coupling capacitor, changed by about 58 fF over the tuning range (from the 50 MHz
+span), a quarter of its value. 84 MHz needs about 98 fF of change, so about 375 fF of varactor, 26% of
+the side. The divider holds 55% for a worst start-up ratio of 2.07, and the ratio falls about in
+proportion to that share. The 16 on units of the bank at code 16 hold 12% (16 steps of 10.6 fF), and
+the buffer and wiring about 7%. That is 100% before the bank's off floor (17% today), so the tuning
+rows and the start-up row cannot both be met with this varactor and a single coil. The tuning rows
+stay listed as unmet with their best figures.
