@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """drive bench: buffered swing into the mixer's gates at the ends of the bank and the tuning range."""
 
-import sys
-
+from tacit_tank.bench import run
 from tacit_tank.macro import oscillation
-from tacit_tank.measure import MeasurementError
-from tacit_tank.spice import Environment, SimulationError, figure
+from tacit_tank.spice import Environment, figure
 
 POINTS = [(0, 0.2), (0, 1.0), (31, 0.2), (31, 1.0)]
 
@@ -21,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        print(f"drive: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("drive", main)

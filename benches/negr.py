@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from tacit_tank.bench import run
 from tacit_tank.macro import bits, oscillation
 from tacit_tank.measure import MeasurementError
 from tacit_tank.negres import AnalysisError, crossings, even_mode, half_devices, oscillation_point, series_feedback
@@ -213,8 +214,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, AnalysisError, MeasurementError) as error:
-        print(f"negr: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("negr", main)

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """trim bench: the production trim on the transistors at 0.6 V tuning."""
 
-import sys
-
+from tacit_tank.bench import run
 from tacit_tank.macro import oscillation
-from tacit_tank.measure import MeasurementError
-from tacit_tank.spice import Environment, SimulationError, figure
-from tacit_tank.trim import TrimError, trim
+from tacit_tank.spice import Environment, figure
+from tacit_tank.trim import trim
 
 VTUNE = 0.6
 
@@ -21,8 +19,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, TrimError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("trim", main)

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """tune bench: trim at 1.2 V and 25 C, then hold the code and sweep the tuning port here."""
 
-import sys
-
+from tacit_tank.bench import run
 from tacit_tank.macro import oscillation
-from tacit_tank.measure import MeasurementError
-from tacit_tank.spice import Environment, SimulationError, figure, retargeted
-from tacit_tank.trim import TrimError, trim
+from tacit_tank.spice import Environment, figure, retargeted
+from tacit_tank.trim import trim
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 25.0
@@ -28,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError, TrimError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("tune", main)

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """vco bench: the whole macro from the enable edge, code 16 and 0.6 V tuning."""
 
-import sys
-
 import numpy as np
 
+from tacit_tank.bench import run
 from tacit_tank.macro import fixture, kicked, operating_point
 from tacit_tank.measure import MeasurementError, frequency, settling_time, swing
-from tacit_tank.spice import Environment, SimulationError, figure, read_table
+from tacit_tank.spice import Environment, figure, read_table
 
 CODE = 16
 VTUNE = 0.6
@@ -54,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, MeasurementError) as error:
-        print(f"vco: {error}", file=sys.stderr)
-        sys.exit(1)
+    run("vco", main)
