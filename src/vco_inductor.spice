@@ -9,5 +9,5 @@ RN NN TN 3.77
 KPN LP LN 0.6
 
 * even-mode damping, no DC current flows here
-XRCT VDD CT VSS rppd w=5u l=0.7u m=1 b=0
+XRCT VDD CT VSS rppd w=5u l=0.7u b=0
 .ends vco_inductor

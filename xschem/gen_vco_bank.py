@@ -58,7 +58,8 @@ class Sheet:
 
     def cmim(self, x, y, name, top, bottom):
         self.add(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-                 f"w={num(UNIT_CAP)}u l={num(UNIT_CAP)}u m=1 spiceprefix=X}}")
+                 f"w={num(UNIT_CAP)}u l={num(UNIT_CAP)}u spiceprefix=X\n"
+                 f'format="@spiceprefix@name @pinlist @model w=@w l=@l"}}')
         self.pin(x, y - 30, top)
         self.pin(x, y + 30, bottom)
 
@@ -70,17 +71,18 @@ class Sheet:
 
     def rhigh(self, x, y, name, top, bottom):
         self.add(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} model=rhigh "
-                 f"w={num(BIAS_W)}u l={num(BIAS_L)}u m=1 b=0 body=VSS spiceprefix=X}}")
+                 f"w={num(BIAS_W)}u l={num(BIAS_L)}u b=0 body=VSS spiceprefix=X\n"
+                 f'format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}}')
         self.pin(x, y - 30, top)
         self.pin(x, y + 30, bottom)
 
     def nmos(self, x, y, name, drain, gate, source):
         a_s, a_d, p_s, p_d = junctions(SWITCH_W, SWITCH_NG)
         self.add(f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} "
-                 f"l={num(SWITCH_L)}u w={num(SWITCH_W)}u ng={SWITCH_NG} m=1 "
+                 f"l={num(SWITCH_L)}u w={num(SWITCH_W)}u ng={SWITCH_NG} "
                  f"model=sg13_lv_nmos spiceprefix=X\n"
                  f"as={num(a_s)}p ad={num(a_d)}p ps={num(p_s)}u pd={num(p_d)}u\n"
-                 f'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m '
+                 f'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng '
                  f'as=@as ad=@ad ps=@ps pd=@pd"}}')
         self.pin(x + 20, y - 30, drain)
         self.pin(x - 20, y, gate)
