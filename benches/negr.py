@@ -6,17 +6,16 @@ import sys
 import numpy as np
 
 from tacit_tank.bench import run
-from tacit_tank.macro import bits, oscillation
+from tacit_tank.macro import TUNING, bits, oscillation
 from tacit_tank.measure import MeasurementError
 from tacit_tank.negres import AnalysisError, crossings, even_mode, half_devices, oscillation_point, series_feedback
 from tacit_tank.spice import Environment, SimulationError, figure, read_complex
-from tacit_tank.trim import TARGET_MHZ
+from tacit_tank.trim import TARGET_MHZ, TRIM_VTUNE
 
 ODD_BAND = "lin 801 1.5g 3.5g"
 EVEN_BAND = "dec 200 0.5g 15g"
 CENTRE_CODE = 16
-CENTRE_VTUNE = 0.6
-TUNING = (0.2, 0.6, 1.0)
+CENTRE_VTUNE = TRIM_VTUNE
 SOURCES = ("vg", "vd", "vbb", "vf", "vtp", "vtn", "vlp", "vln", "vqp", "vqn")
 
 
@@ -203,14 +202,13 @@ def main():
 
     # least ratio over both trim candidates across the tuning range
     points = [(code, vtune) for code in codes for vtune in TUNING]
-    env.run("negr_trimmed", netlist + "\n" + "\n".join([".control", "save i(vlp) i(vln)"] + odd_load(env, points) + [".endc"]))
-    worst = None
-    for code, vtune in points:
-        at, ratio = oscillation_point(freq, y_core, load(code, vtune))
-        if worst is None or ratio < worst[1]:
-            worst = (at, ratio)
-    figure("f_osc_mhz", worst[0] / 1e6, 6)
-    figure("gm_ratio", worst[1])
+    # the loads at CENTRE_VTUNE were written by the first run
+    others = [(code, vtune) for code, vtune in points if vtune != CENTRE_VTUNE]
+    env.run("negr_trimmed", netlist + "\n" + "\n".join([".control", "save i(vlp) i(vln)"] + odd_load(env, others) + [".endc"]))
+    at, ratio = min((oscillation_point(freq, y_core, load(code, vtune)) for code, vtune in points),
+                    key=lambda point: point[1])
+    figure("f_osc_mhz", at / 1e6, 6)
+    figure("gm_ratio", ratio)
 
 
 if __name__ == "__main__":

@@ -4,14 +4,12 @@
 from tacit_tank.bench import run
 from tacit_tank.macro import oscillation
 from tacit_tank.spice import Environment, figure
-from tacit_tank.trim import trim
-
-VTUNE = 0.6
+from tacit_tank.trim import TRIM_VTUNE, trim
 
 
 def main():
     env = Environment()
-    result = trim(lambda code: oscillation(env, code, VTUNE)[0])
+    result = trim(lambda code: oscillation(env, code, TRIM_VTUNE)[0])
     figure("code", result.code)
     figure("f_mhz", result.f_mhz, 6)
     figure("err_mhz", result.error_mhz)

@@ -2,27 +2,26 @@
 """tune bench: trim at 1.2 V and 25 C, then hold the code and sweep the tuning port here."""
 
 from tacit_tank.bench import run
-from tacit_tank.macro import oscillation
+from tacit_tank.macro import TUNING, oscillation
 from tacit_tank.spice import Environment, figure, retargeted
-from tacit_tank.trim import trim
+from tacit_tank.trim import TRIM_VTUNE, trim
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 25.0
-TUNING = (0.2, 0.6, 1.0)
 
 
 def main():
     env = Environment()
     tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
-    code = trim(lambda code: oscillation(tester, code, 0.6, tag="_trim")[0]).code
+    code = trim(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0]).code
     figure("code", code)
 
     frequencies = {}
     for vtune in TUNING:
         frequencies[vtune] = oscillation(env, code, vtune)[0]
         figure(f"f_{int(vtune * 10):02d}_mhz", frequencies[vtune], 6)
-    figure("f_low_mhz", min(frequencies[0.2], frequencies[1.0]), 6)
-    figure("f_high_mhz", max(frequencies[0.2], frequencies[1.0]), 6)
+    figure("f_low_mhz", min(frequencies[TUNING[0]], frequencies[TUNING[-1]]), 6)
+    figure("f_high_mhz", max(frequencies[TUNING[0]], frequencies[TUNING[-1]]), 6)
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ LOAD = "0.3p"
 SETTLE_NS = 20.0
 RUN_NS = 40.0
 STEP_PS = 2
+TUNING = (0.2, 0.6, 1.0)  # ends and middle of the VTUNE range
 
 
 def bits(code):

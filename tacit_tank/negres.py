@@ -27,13 +27,6 @@ def series_feedback(y_transistor, z_feedback):
     return z[:, 0, 0] - (z[:, :1, 1:] @ grounded)[:, 0, 0]
 
 
-def parallel_conductance(omega, gm, c1, c2):
-    """Closed form of the half's parallel conductance for an ideal transistor (gm, no Cgs)."""
-    x = gm / (omega * (c1 + c2))
-    cs = c1 * c2 / (c1 + c2)
-    return -omega * cs * x / (1 + x ** 2)
-
-
 def crossings(freq, y_core, y_load):
     """Frequencies where Im(Y_core + Y_L) rises through zero, with -Re(Y_core)/Re(Y_L) there."""
     imag = (y_core + y_load).imag

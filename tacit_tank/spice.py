@@ -12,7 +12,6 @@ TOP_FILES = [ROOT / "src" / "vco_inductor.spice", ROOT / "src" / "tacit_tank.spi
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"unable to open|no such command|undefined parameter|too (few|many) parameters", re.I)
-_STEPS_LIMIT = 4000000
 
 # The kit's sg13_hv_svaricap holds a well diode (dsubw, vj = 0.1) whose default temperature update drives
 # its junction potential negative above about 50 C, so every run at 85 C with the well away from ground

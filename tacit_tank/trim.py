@@ -8,6 +8,7 @@ import math
 from dataclasses import dataclass, field
 
 TARGET_MHZ = 2440.0
+TRIM_VTUNE = 0.6
 BITS = 5
 LIMIT_MHZ = 7.0
 VERIFY_MHZ = 1.0
