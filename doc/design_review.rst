@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations and no simulation. Each row gives the failing case found, its severity, the fix taken
 into the design and the bench or row that shows it. The last two rows come from a second reading of
-the plan. The state column says how far the first cut on the schematic goes today.
+the plan. The state column says how far the first cut on the schematic goes today; its figures come from
+the last ``signoff run signoff/tacit-tank.toml`` on the schematic unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +111,6 @@ the plan. The state column says how far the first cut on the schematic goes toda
      - VB filter sized for its own budget line, VB noise from ``.noise`` at 1 MHz with its filter
        and reference device, times the full Kvco, in the model's total
      - row noise
-     - VB filter built (196 kOhm, 24 pF, 34 kHz). A ``.noise`` run of ``vco_tail`` at tt gives
-       1.94 nV/sqrt(Hz) on VB at 1 MHz with the reference device and filter, so the budget line
-       is -130 dBc/Hz at 220 MHz/V and -136 dBc/Hz at the 115 MHz/V the varactor reaches. Noise
-       bench and model not built
+     - VB filter built (196 kOhm, 24 pF, 34 kHz). ``make vbnoise`` (``.noise`` of ``vco_tail``
+       at tt, with the reference device and filter) gives 1.94 nV/sqrt(Hz) on VB at 1 MHz, a
+       -130.4 dBc/Hz line at 220 MHz/V. Noise bench and model not built

@@ -63,9 +63,9 @@ No cell is drawn yet, so nothing here is from an extracted layout.
 | Phase noise at 1 MHz | at most -110 dBc/Hz | | | | not built |
 | Model against transient | at most 1% | | | | not built |
 
-The `vco` bench at tt runs at 2436.5 MHz at code 16 and 0.6 V with 1228 mVpp at the outputs, reaches 90%
+In the same run, the `vco` bench at tt runs at 2436.5 MHz at code 16 and 0.6 V with 1228 mVpp at the outputs, reaches 90%
 of its final swing 17.1 ns after the enable edge and draws 8.30 mW. The series-feedback analysis agrees
-with `.ac` on the core within 1.9% in start-up ratio and 0.6% in frequency (`negr`, tt, -20 C). The
+with `.ac` on the core within 1.9% in start-up ratio and 0.6% in frequency (`negr` in the same run, worst at the slow corner). The
 varactor tunes 50 MHz over 0.2 V to 1.0 V against the 84 MHz the band needs, so both tuning rows are
 missed and stay in `signoff/pending` with their best figures. The design notes give the cause and the
 attempts so far.
@@ -80,6 +80,8 @@ one verdict line, and only SIGNOFF PASS is signed off. Until then the open items
 ```
 make run     # the whole VCO at tt: f, swing, t90 and power (also at -20 C and 85 C)
 make test    # netlists, unit tests, signoff run, then the pending list
+make bank    # vco_bank alone at tt: side-equivalent capacitance and Q at 2.44 GHz for every code
+make vbnoise # vco_tail alone at tt: noise on VB at 1 MHz and its phase-noise line at 220 MHz/V
 ```
 
 `make` alone netlists the five schematics into `build/`. `bash .ci/run` installs what the build uses and
@@ -94,7 +96,7 @@ run ended in SIGNOFF OPEN with the items of `signoff/pending` open.
 | `xschem/` | the five leaf cells; `gen_vco_bank.py` writes `vco_bank.sch` |
 | `src/` | the hand-written top level and the coil model |
 | `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform measurements |
-| `benches/` | the command testbenches that `signoff` runs at each corner |
+| `benches/` | the command testbenches that `signoff` runs at each corner, and two plain ngspice decks for single blocks (`make bank`, `make vbnoise`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the planted circuit fault |
 | `doc/` | the design review table and the design notes |

@@ -15,29 +15,31 @@ ground. The same run then agreed within 2% in ratio and 0.7% in frequency.
 
 ## Bank off-state floor twice its budget
 
-The bank holds 426 fF side-equivalent at code 16 against the 200 fF budget (`bench_vco_bank.sp`
-at tt). Each off unit still adds 7.9 fF, 6 fF of it from the 12 um switch. A switch small enough to
-meet the floor (about 2 um) gives a unit Q near 30, so the floor and the Q of at least 80 cannot both
-be met with sg13_lv_nmos in this topology. The Q was kept. The larger bank capacitance is taken out of
-the divider's share, so the start-up ratio at tt is lower than the 2.6 of the plan. It stays listed
-as a budget miss.
+The bank holds 426 fF side-equivalent at code 16 against the 200 fF budget (`make bank`, the bank alone
+at tt and 2.44 GHz, schematic). At code 0 it still holds 256 fF: 15 fF of estimated wiring on each tank
+node and 7.8 fF for each of the 31 units with its switch off. A switch small enough to meet the floor
+(about 2 um) gave a unit Q near 30 in the same bench run on a copy of the bank, so the floor and the Q
+of at least 80 cannot both be met with sg13_lv_nmos in this topology. The Q was kept. The larger bank
+capacitance is taken out of the divider's share, so the start-up ratio at tt is lower than the 2.6 of
+the plan. It stays listed as a budget miss.
 
 ## Bank bias resistors
 
-With 50 kOhm rppd on the switch nodes the off unit's Q was 3.9, because the resistor sits across
-the small off capacitance. rhigh at about 300 kOhm (0.5 um by 100 um) gave an off-unit Q of 92, and
-has about a fifth of rppd's parasitic capacitance per ohm. Splitting one bias resistor into three
-series segments dropped the off-unit Q from 88 to 28, so the kit's single-segment model may read
-the off-state Q high. The extracted bank must be checked for this.
+These figures come from the bank bench at tt on copies of the bank with the bias resistor changed. With
+50 kOhm rppd on the switch nodes the off unit's Q was 3.9, because the resistor sits across the small
+off capacitance. rhigh at about 300 kOhm (0.5 um by 100 um) gave an off-unit Q of 92, and has about a
+fifth of rppd's parasitic capacitance per ohm. Splitting one bias resistor into three series segments
+dropped the off-unit Q from 88 to 28, so the kit's single-segment model may read the off-state Q high.
+The extracted bank must be checked for this.
 
 ## Seed from the enable-low point
 
-ngspice 45 has no `wric`, and an `.ic` cannot be set from a control block after the circuit is
-parsed. The `vco` bench is therefore a command: one run solves the enable-low operating point and
-writes every node with `wrnodev`, and the transient reads those lines back with the tank nodes moved
-0.5 mV apart and runs with uic, so no coil current is invented. The seed decays to 0.14 mV by
-EN + 2 ns (tt), because the core needs most of a nanosecond after the edge to pull its sources down
-and reach its gain.
+ngspice 45 has no `wric`, and an `.ic` cannot be set from a control block after the circuit is parsed.
+The `vco` bench is therefore a command: one run solves the enable-low operating point and writes every
+node with `wrnodev`, and the transient reads those lines back with the tank nodes moved 1 mV apart (0.5
+mV each way) and runs with uic, so no coil current is invented. The seed decays to 0.16 mV by EN + 2 ns
+(`vco` at tt in the sign-off run), because the core needs most of a nanosecond after the edge to pull
+its sources down and reach its gain.
 
 ## Every run at 85 C ended in NaN
 
@@ -49,7 +51,7 @@ well sits above the substrate. The model card's cta is a tlevc = 1 coefficient, 
 for that update. Every deck that holds the varactor now switches each copy of dsubw to tlevc = 1 with
 `altermod` (in `tacit_tank/spice.py`). The diode only loads the well node, which is a common-mode node of
 the tank. With the fix, `negr` at tt and 85 C gives a start-up ratio of 2.18
-(`signoff sim ... negr --corner tt`, schematic).
+(`signoff sim signoff/tacit-tank.toml negr --corner tt --at temp=85`, schematic).
 
 ## Code 16 below 2440 MHz
 
@@ -81,20 +83,20 @@ find the bias alone, and were run on copies of the netlists. Attempt 3 moved the
 smaller bank switches into a larger varactor and ran the production trim first. None of them was
 taken into the design, and the start-up ratio of attempt 3 was not measured.
 
-The limit is the varactor itself. Its small-signal capacitance at 2.44 GHz goes from 119 fF to 237 fF
-(Nx = 8) over -1.5 V to +1.5 V of gate-to-well voltage, and from 168 fF to 225 fF over the 0.8 V that
-VTUNE spans. The tank's swing averages it further. To double the span the varactor would need
-about twice its present 18% of the side's capacitance, and that share can only come from the divider,
-which sets the start-up ratio (2.18 at the worst temperature now). The bank's off-state floor (426 fF
-at code 16 against its 200 fF budget) is the only other place to find room, and attempt 3 shows that
-even a bank with a third of the switch width and all of the freed room given to the varactor reaches
-only 63 MHz.
+The limit is the varactor itself. In an `.ac` run of the pair alone at tt its small-signal capacitance
+at 2.44 GHz goes from 119 fF to 237 fF (Nx = 8) over -1.5 V to +1.5 V of gate-to-well voltage, and from
+168 fF to 225 fF over the 0.8 V that VTUNE spans. The tank's swing averages it further. To double the
+span the varactor would need about twice its present 18% of the side's capacitance, and that share can
+only come from the divider, which sets the start-up ratio (2.18 at the worst temperature now). The bank
+(426 fF at code 16 against its 200 fF budget, `make bank`) is the only other place to find room, and
+attempt 3 shows that even a bank with a third of the switch width and all of the freed room given to the
+varactor reaches only 63 MHz.
 
-The shares make the same point. The side holds 1.42 pF at 2.44 GHz. In attempt 1 the varactor, about
-220 fF behind its coupling capacitor, changed by about 58 fF over the tuning range (from the 50 MHz
-span), a quarter of its value. 84 MHz needs about 98 fF of change, so about 375 fF of varactor, 26% of
-the side. The divider holds 55% for a worst start-up ratio of 2.07, and the ratio falls about in
-proportion to that share. The 16 on units of the bank at code 16 hold 12% (16 steps of 10.6 fF), and
-the buffer and wiring about 7%. That is 100% before the bank's off floor (17% today), so the tuning
-rows and the start-up row cannot both be met with this varactor and a single coil. The tuning rows
-stay listed as unmet with their best figures.
+The shares make the same point. The side holds 1.42 pF, what 3 nH per side resonates with at 2.44 GHz.
+In attempt 1 the varactor, about 220 fF behind its coupling capacitor, changed by about 58 fF over the
+tuning range (from the 50 MHz span), a quarter of its value. 84 MHz needs about 98 fF of change, so
+about 375 fF of varactor, 26% of the side. The divider holds 55% for a worst start-up ratio of 2.07, and
+the ratio falls about in proportion to that share. The 16 on units of the bank at code 16 hold 12% (16
+steps of 10.6 fF, `make bank`), and the buffer and wiring about 7%. That is 100% before the bank's off
+floor (17% today), so the tuning rows and the start-up row cannot both be met with this varactor and a
+single coil. The tuning rows stay listed as unmet with their best figures.
