@@ -56,25 +56,23 @@ class Sheet:
     def note(self, x, y, text, size=0.2):
         self.add(f"T {{{text}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def cmim(self, x, y, name, top, bottom):
-        self.add(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim "
-                 f"w={num(UNIT_CAP)}u l={num(UNIT_CAP)}u spiceprefix=X\n"
-                 f'format="@spiceprefix@name @pinlist @model w=@w l=@l"}}')
+    def two_terminal(self, x, y, symbol, attributes, top, bottom):
+        self.add(f"C {{sg13g2_pr/{symbol}.sym}} {x} {y} 0 0 {{{attributes}}}")
         self.pin(x, y - 30, top)
         self.pin(x, y + 30, bottom)
+
+    def cmim(self, x, y, name, top, bottom):
+        self.two_terminal(x, y, "cap_cmim",
+                          f"name={name} model=cap_cmim w={num(UNIT_CAP)}u l={num(UNIT_CAP)}u spiceprefix=X\n"
+                          'format="@spiceprefix@name @pinlist @model w=@w l=@l"', top, bottom)
 
     def cpara(self, x, y, name, net, value):
-        self.add(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
-                 f"{{name={name} model=cparasitic C={value} spiceprefix=X}}")
-        self.pin(x, y - 30, net)
-        self.pin(x, y + 30, "VSS")
+        self.two_terminal(x, y, "cap_cpara", f"name={name} model=cparasitic C={value} spiceprefix=X", net, "VSS")
 
     def rhigh(self, x, y, name, top, bottom):
-        self.add(f"C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} model=rhigh "
-                 f"w={num(BIAS_W)}u l={num(BIAS_L)}u b=0 body=VSS spiceprefix=X\n"
-                 f'format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}}')
-        self.pin(x, y - 30, top)
-        self.pin(x, y + 30, bottom)
+        self.two_terminal(x, y, "rhigh",
+                          f"name={name} model=rhigh w={num(BIAS_W)}u l={num(BIAS_L)}u b=0 body=VSS spiceprefix=X\n"
+                          'format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"', top, bottom)
 
     def nmos(self, x, y, name, drain, gate, source):
         a_s, a_d, p_s, p_d = junctions(SWITCH_W, SWITCH_NG)
@@ -133,10 +131,10 @@ def main():
     sheet.note(30, y - 30, f"{num(UNIT_CAP)}u square, 18.4 fF: steps 10.6 fF side-equivalent "
                            "(9.1 MHz) on minus off. Well above the 1.14u minimum")
     sheet.note(40, y + 160, f"{num(SWITCH_W)}u/{num(SWITCH_L)}u in {SWITCH_NG} fingers: about 50 Ohm on "
-                            "(unit Q 134). It sets 6 of the 7.9 fF off floor, so a wider switch "
-                            "buys Q and costs floor")
-    sheet.note(130, y + 240, f"rhigh {num(BIAS_W)}u x {num(BIAS_L)}u, about 300 kOhm. We use rhigh "
-                             "because it has a fifth of the parasitic per Ohm of rppd. Shorter costs "
+                            "(unit Q 134). Its junctions add to the 7.8 fF off floor of each unit, so a "
+                            "wider switch buys Q and costs floor")
+    sheet.note(130, y + 240, f"rhigh {num(BIAS_W)}u x {num(BIAS_L)}u, about 300 kOhm: rhigh has "
+                             "a fifth of the parasitic per Ohm of rppd. Shorter costs "
                              "off-state Q, longer adds off capacitance")
     sheet.note(30, y + 470, "One series switch between the inner nodes: the differential virtual "
                             "ground sits mid-channel, so each side sees half the on resistance")
