@@ -93,7 +93,7 @@ the last ``signoff run signoff/tacit-tank.toml`` on the schematic unless the row
      - minor
      - Budget of 6,000 CPU s, planted faults aimed at ``negr``
      - CI wall time in the README
-     - CI wall time 2404 s on two cores (clean clone, bash .ci/run), in the README
+     - CI wall time 2391 s on two cores (clean clone, bash .ci/run), in the README
    * - S1
      - A start-up ratio taken at code 16 and 0.6 V is a setting the die never uses. At the fast
        corner the trimmed code is near 30, and the ratio falls roughly as f cubed across the

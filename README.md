@@ -86,7 +86,7 @@ make vbnoise # vco_tail alone at tt: noise on VB at 1 MHz and its phase-noise li
 
 `make` alone netlists the five schematics into `build/`. `bash .ci/run` installs what the build uses and
 runs `make test`. Its last run, on a clean clone with an empty HOME and two cores of the
-build machine, printed `CI wall time: 2404 s`; the `spec` step of `signoff run` took 2346 s of it, and the
+build machine, printed `CI wall time: 2391 s`; the `spec` step of `signoff run` took 2334 s of it, and the
 run ended in SIGNOFF OPEN with the items of `signoff/pending` open.
 
 ## Layout of the project
