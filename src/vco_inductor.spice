@@ -8,6 +8,7 @@ LN CT NN 1.875n
 RN NN TN 3.77
 KPN LP LN 0.6
 
-* even-mode damping, no DC current flows here
-XRCT VDD CT VSS rppd w=5u l=0.7u b=0
+* even-mode damping, no DC current flows here. 31 Ohm: the least even-mode ratio at slow, -20 C;
+* a larger R_ct damps less, because the coil's even-mode loss peaks where its series R equals w L_e
+XRCT VDD CT VSS rppd w=8u l=0.7u b=0
 .ends vco_inductor

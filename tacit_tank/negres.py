@@ -1,11 +1,12 @@
 """Series-feedback negative resistance of one Colpitts half, against the transistors.
 
-One half is the transistor T (C1 across gate and source) with the feedback impedance Z_F (C2, the
-tail leg and the wire load) in series in its source. T is taken as a three-port against its source:
-gate, drain and bulk, since the bulk sits at ground and not at the source. The whole half is
-Z = Z_T + Z_F [ones], and with drain and bulk at AC ground the gate sees
-Z_out = Z11 - Z12 Z21 / Z22 in the two-port case ("Chapter 6: Oscillators", Section 6.1), here the
-same Schur complement over drain and bulk. Two halves in series across the tank give Y_out / 2.
+One half is the transistor T (C1 across gate and source, the isolated p-well with its tap and box)
+with the feedback impedance Z_F (C2, the tail leg and the wire load) in series in its source. T is
+taken as a three-port against its source: gate, drain and substrate, since the box junction reaches
+the substrate and not the source. The whole half is Z = Z_T + Z_F [ones], and with drain and substrate
+at AC ground the gate sees Z_out = Z11 - Z12 Z21 / Z22 in the two-port case ("Chapter 6: Oscillators",
+Section 6.1), here the same Schur complement over drain and substrate. Two halves in series across the
+tank give Y_out / 2.
 """
 
 import re
@@ -64,29 +65,44 @@ def even_mode(freq, y_core, y_load):
 
 
 def half_devices(netlist_text):
-    """The devices of the TP half of vco_core, split into the transistor side and the feedback side."""
+    """The devices of the TP half of vco_core, split into the transistor side and the feedback side.
+
+    The half is every device on TP or SP, with whatever hangs off them through inner nodes (the
+    isolated p-well, its tap and its box). Its feedback side is what joins SP to VSS alone.
+    """
     match = re.search(r"^\.subckt\s+vco_core\s+(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise AnalysisError("vco_core not found in the netlist")
-    lines = [line for line in match.group(1).splitlines()[1:] if line.strip() and line[0] not in "*."]
+    devices = []
+    for line in match.group(1).splitlines()[1:]:
+        if line.strip() and line[0] not in "*.":
+            tokens = line.split()
+            positional = [token for token in tokens[1:] if "=" not in token]
+            devices.append((tokens, [node.upper() for node in positional[:-1]]))
+
+    # grow the half from TP and SP through inner nodes
+    half, inner = set(), set()
+    frontier = ["TP", "SP"]
+    while frontier:
+        node = frontier.pop()
+        for index, (_, nodes) in enumerate(devices):
+            if index not in half and node in nodes:
+                half.add(index)
+                fresh = [other for other in nodes if other not in PORTS and other not in inner]
+                inner.update(fresh)
+                frontier += fresh
+
     transistor, feedback = [], []
-    for line in lines:
-        tokens = line.split()
-        nodes = [token for token in tokens[1:] if "=" not in token and token.upper() in PORTS]
-        names = {node.upper() for node in nodes}
-        if not names & {"TP", "SP"}:
-            continue
-        mapping = {"VDD": "DD", "VSS": "0", "TP": "TP", "SP": "ST"}
-        if tokens[0].upper().startswith("XM"):
-            side, mapping = transistor, {"VDD": "DD", "VSS": "BB", "TP": "TP", "SP": "ST"}
-        elif names >= {"TP", "SP"}:
-            side = transistor
-        elif "SP" in names:
+    for index in sorted(half):
+        tokens, nodes = devices[index]
+        if "SP" in nodes and set(nodes) <= {"SP", "VSS"}:
             side, mapping = feedback, {"VSS": "0", "SP": "SF"}
         else:
-            side = transistor
-        renamed = [tokens[0] + "_HALF"] + [mapping.get(token.upper(), token) if "=" not in token and token.upper() in PORTS
-                                           else token for token in tokens[1:]]
+            side, mapping = transistor, {"VDD": "DD", "VSS": "BB", "TP": "TP", "SP": "ST"}
+        mapping.update({node: node + "_HALF" for node in inner})
+        renamed = [tokens[0] + "_HALF"]
+        for position, token in enumerate(tokens[1:]):
+            renamed.append(mapping.get(token.upper(), token) if position < len(nodes) else token)
         side.append(" ".join(renamed))
     if not any(line.upper().startswith("XM") for line in transistor):
         raise AnalysisError("no transistor on TP in vco_core")

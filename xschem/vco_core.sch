@@ -11,59 +11,134 @@ C {devices/iopin.sym} -300 -280 0 0 {name=p3 lab=TP}
 C {devices/iopin.sym} -300 -250 0 0 {name=p4 lab=TN}
 C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=SP}
 C {devices/iopin.sym} -300 -190 0 0 {name=p6 lab=SN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=120u ng=12 model=sg13_lv_nmos spiceprefix=X
-as=25.8p ad=22.8p ps=145.2u pd=124.6u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {120u/0.13u, 12 fingers: gm 30 mS at 3 mA, near 0.65 w(C1+C2)} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=120u ng=12 model=sg13_lv_nmos spiceprefix=X
-as=25.8p ad=22.8p ps=145.2u pd=124.6u
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=PW1A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1B l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {same as M1, drawn as a common-centroid pair} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 200 0 0 {name=C1P model=cap_cmim w=27.4u l=27.4u spiceprefix=X
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=PW1B}
+T {M1 in two halves of 80u/0.13u, 8 fingers of 10u each: 160u give gm near w (C1 + C2)} 0 -90 0 0 0.2 0.2 {}
+T {at the fast corner and 85 C (x about 0.95), the top of the series-feedback conductance} 0 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 0 250 0 0 {name=B1A model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {devices/lab_pin.sym} 0 190 0 0 {name=l9 sig_type=std_logic lab=PW1A}
+C {devices/lab_pin.sym} 0 250 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 310 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 200 250 0 0 {name=B1B model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {devices/lab_pin.sym} 200 190 0 0 {name=l12 sig_type=std_logic lab=PW1B}
+C {devices/lab_pin.sym} 200 250 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 200 310 0 0 {name=l14 sig_type=std_logic lab=VSS}
+T {one isolbox a half, 8.68u x 14.77u outside: the device with its guard ring, 0.59u to the} 0 330 0 0 0.2 0.2 {}
+T {NWell, 1.05u of NWell. Bulk at the source, so no body effect loads the feedback node} 0 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/ptap1.sym} 0 450 0 0 {name=T1A model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
+C {devices/lab_pin.sym} 0 420 0 0 {name=l15 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l16 sig_type=std_logic lab=PW1A}
+C {sg13g2_pr/ptap1.sym} 200 450 0 0 {name=T1B model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l17 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 200 480 0 0 {name=l18 sig_type=std_logic lab=PW1B}
+T {ptap1 as the estimated p-well resistance from the box junction to its ring tap, 150 Ohm} 0 500 0 0 0.2 0.2 {}
+T {a box (about 3.5 kOhm/sq under the device, strip tapped on four sides), until the layout measures it} 0 515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2A l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l20 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l21 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l22 sig_type=std_logic lab=PW2A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2B l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
+as=18.2p ad=15.2p ps=103.64u pd=83.04u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l24 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l25 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l26 sig_type=std_logic lab=PW2B}
+T {same as M1; the four boxes are drawn ABBA about the tank axis} 600 -75 0 0 0.2 0.2 {}
+C {sg13g2_pr/isolbox.sym} 600 250 0 0 {name=B2A model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {devices/lab_pin.sym} 600 190 0 0 {name=l27 sig_type=std_logic lab=PW2A}
+C {devices/lab_pin.sym} 600 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 310 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/isolbox.sym} 800 250 0 0 {name=B2B model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {devices/lab_pin.sym} 800 190 0 0 {name=l30 sig_type=std_logic lab=PW2B}
+C {devices/lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 800 310 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/ptap1.sym} 600 450 0 0 {name=T2A model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
+C {devices/lab_pin.sym} 600 420 0 0 {name=l33 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l34 sig_type=std_logic lab=PW2A}
+C {sg13g2_pr/ptap1.sym} 800 450 0 0 {name=T2B model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
+C {devices/lab_pin.sym} 800 420 0 0 {name=l35 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l36 sig_type=std_logic lab=PW2B}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C1P model=cap_cmim w=24.58u l=24.58u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} -200 170 0 0 {name=l9 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} -200 230 0 0 {name=l10 sig_type=std_logic lab=SP}
-T {C1 1.13 pF, with Cgs of M1 near C2; C1 and C2 set code 16 on 2440 MHz in the transient} -180 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C2P model=cap_cmim w=30.4u l=30.4u spiceprefix=X
+C {devices/lab_pin.sym} 0 670 0 0 {name=l37 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l38 sig_type=std_logic lab=SP}
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=C2P model=cap_cmim w=27.64u l=27.64u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 0 170 0 0 {name=l11 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 0 230 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {C2 1.39 pF: Cs holds 55% of the side} 20 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1N model=cap_cmim w=27.4u l=27.4u spiceprefix=X
+C {devices/lab_pin.sym} 200 670 0 0 {name=l39 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 200 730 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=C1N model=cap_cmim w=24.58u l=24.58u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 400 170 0 0 {name=l13 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 400 230 0 0 {name=l14 sig_type=std_logic lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C2N model=cap_cmim w=30.4u l=30.4u spiceprefix=X
+C {devices/lab_pin.sym} 600 670 0 0 {name=l41 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 600 730 0 0 {name=l42 sig_type=std_logic lab=SN}
+C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C2N model=cap_cmim w=27.64u l=27.64u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l15 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CDEC1 model=cap_cmim w=60u l=60u spiceprefix=X
+C {devices/lab_pin.sym} 800 670 0 0 {name=l43 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l44 sig_type=std_logic lab=VSS}
+T {C1 0.91 pF and C2 1.15 pF at cap_typ, single units under 30u a side. With Cgs in C1 they hold} 0 760 0 0 0.2 0.2 {}
+T {about 40% of the side in steady state, and set code 16 on 2440 MHz in the transient} 0 775 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 700 0 0 {name=CDEC0 model=cap_cmim w=30u l=30u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=CDEC2 model=cap_cmim w=60u l=60u spiceprefix=X
+C {devices/lab_pin.sym} 1100 670 0 0 {name=l45 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 730 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 700 0 0 {name=CDEC1 model=cap_cmim w=30u l=30u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 900 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {decoupling 2 x 5.4 pF: drains return here, not through the supply line} 820 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=CWTP model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} -200 370 0 0 {name=l21 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} -200 430 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 400 0 0 {name=CWTN model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l23 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=CWSP model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l25 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 200 430 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=CWSN model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 400 370 0 0 {name=l27 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 400 430 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {wire loads: tank rails 25 fF, source rails to the tail 15 fF} -180 460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 700 0 0 {name=CDEC2 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1300 670 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 730 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 700 0 0 {name=CDEC3 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1400 670 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1400 730 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1100 820 0 0 {name=CDEC4 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1100 790 0 0 {name=l53 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1100 850 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1200 820 0 0 {name=CDEC5 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1200 790 0 0 {name=l55 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1200 850 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1300 820 0 0 {name=CDEC6 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1300 790 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 850 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 820 0 0 {name=CDEC7 model=cap_cmim w=30u l=30u spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l"}
+C {devices/lab_pin.sym} 1400 790 0 0 {name=l59 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1400 850 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {decoupling, 8 units of 30u square, 10.8 pF: drains return here, not through the supply line} 1100 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CWTP model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 1100 0 0 {name=CWTN model=cparasitic C=25f spiceprefix=X}
+C {devices/lab_pin.sym} 200 1070 0 0 {name=l63 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 200 1130 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=CWSP model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 400 1070 0 0 {name=l65 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 400 1130 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=CWSN model=cparasitic C=15f spiceprefix=X}
+C {devices/lab_pin.sym} 600 1070 0 0 {name=l67 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 600 1130 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {wire loads: tank rails 25 fF, source rails to the tail 15 fF} 0 1160 0 0 0.2 0.2 {}
