@@ -5,8 +5,20 @@ CELLS := vco_core vco_tail vco_bank vco_varactor vco_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/tacit-tank.toml
+RECORDS := benches/records.toml
+# crossings of the specification's ranges (benches/records.toml): temperature and supply of each
+CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
+AT_slow_cold := --at temp=-20 --at vdd=1.32
+AT_fast_hot_low := --at temp=85 --at vdd=1.08
+AT_ss_bcs := --at temp=-20 --at vdd=1.08
+AT_ff_wcs := --at temp=85 --at vdd=1.32
+# corners of `make shares`: MOS (lv and hv), resistor, capacitor and diode sections, VDD, temperature
+SHARES_CORNERS := tt fast
+SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
+SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
-.PHONY: all netlists run bank vbnoise test signoff clean
+.PHONY: all netlists run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
+	settle stress test signoff clean
 
 all: netlists
 
@@ -17,8 +29,11 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
 
-xschem/vco_bank.sch: xschem/gen_vco_bank.py
-	$(PYTHON) $< > $@
+xschem/vco_bank.sch: xschem/gen_vco_bank.py xschem/schematic.py
+	cd xschem && $(PYTHON) gen_vco_bank.py > vco_bank.sch
+
+xschem/vco_tail.sch: xschem/gen_vco_tail.py xschem/schematic.py
+	cd xschem && $(PYTHON) gen_vco_tail.py > vco_tail.sch
 
 # whole VCO at the typical corner
 run: netlists
@@ -30,11 +45,42 @@ bank: build/vco_bank.spice
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bank/
 	cd build/bank && PDK=ihp-sg13g2 ngspice -b ../../benches/vco_bank.sp | grep -E '^(code|floor|lsb)'
 
-# vco_tail alone at tt: noise on VB at 1 MHz and its phase-noise line
+# vco_tail alone at tt, 25 C and 85 C: VB, its noise at 1 MHz and its phase-noise line at 250 MHz/V
 vbnoise: build/vco_tail.spice
 	@mkdir -p build/vbnoise
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/vbnoise/
 	cd build/vbnoise && PDK=ihp-sg13g2 ngspice -b ../../benches/vb_noise.sp | grep -E '^(vb_)'
+
+# every tank block alone at tt and at fast 85 C: side-equivalent C, G and share at 2.44 GHz and at the
+# small-signal f0 of the whole tank, the 3% check, loaded Q and start-up ratio (benches/tank_shares.sp)
+shares: $(SHARES_CORNERS:%=shares-%)
+
+$(SHARES_CORNERS:%=shares-%): shares-%: $(NETLISTS)
+	@mkdir -p build/shares/$*
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/shares/$*/
+	@set -- $(SHARES_$*); printf '%s\n' '* corner $*' ".lib cornerMOSlv.lib $$1" ".lib cornerMOShv.lib $$1" \
+		".lib cornerRES.lib $$2" ".lib cornerCAP.lib $$3" ".lib cornerDIO.lib $$4" ".temp $$6" ".param vdd = $$5" \
+		> build/shares/$*/shares_corner.spice
+	cd build/shares/$* && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b ../../../benches/tank_shares.sp > shares.log 2>&1 || true
+	@grep -q '^startup_ratio_f0 ' build/shares/$*/shares.log && ! grep -qiw 'nan' build/shares/$*/shares.log \
+		|| { echo "shares at $*: no result or nan, see build/shares/$*/shares.log"; exit 1; }
+	@echo "corner $*"
+	@grep -E '^(share_|core_|f0_|c_|diff_|check_|g_|q_|startup_)' build/shares/$*/shares.log
+
+# outside CI: each block's bench at the crossings, each corner at its own temperature and supply
+crossings: $(CROSSINGS:%=crossing-%)
+
+$(CROSSINGS:%=crossing-%): crossing-%: $(NETLISTS)
+	signoff sim $(RECORDS) negr vco trim tune drive --corner $* --samples 0 $(AT_$*) -j 5 \
+		--out build/records/crossing-$*
+
+# outside CI: the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
+settle: $(NETLISTS)
+	signoff sim $(RECORDS) settle --corner slow --samples 0 --out build/records/settle
+
+# outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
+stress: $(NETLISTS)
+	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
 
 test: netlists
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

@@ -139,7 +139,7 @@ def main():
     control += excite(vd=(1, 0))
     control += [f"ac {ODD_BAND}", "wrdata drain.txt i(vg) i(vd) i(vbb)"]
     control += excite(vbb=(1, 0))
-    control += [f"ac {ODD_BAND}", "wrdata bulk.txt i(vg) i(vd) i(vbb)"]
+    control += [f"ac {ODD_BAND}", "wrdata substrate.txt i(vg) i(vd) i(vbb)"]
     control += excite(vtp=(1, 0), vtn=(1, 0), vlp=(1, 0), vln=(1, 0))
     control += [f"ac {EVEN_BAND}", "wrdata even.txt i(vtp) i(vtn) i(vlp) i(vln)"]
     control += odd_load(env, [(code, CENTRE_VTUNE) for code in range(32)])
@@ -147,11 +147,11 @@ def main():
 
     freq, (*gate_port, feed, core_p, core_n, coil_p, coil_n) = read_complex(env.folder / "odd.txt", 8)
     _, drain_port = read_complex(env.folder / "drain.txt", 3)
-    _, bulk_port = read_complex(env.folder / "bulk.txt", 3)
+    _, substrate_port = read_complex(env.folder / "substrate.txt", 3)
     y_core = differential(core_p, core_n)
 
-    # columns: gate, drain and bulk driven in turn; rows: current into each
-    y_transistor = -np.stack([np.stack(port, -1) for port in (gate_port, drain_port, bulk_port)], -1)
+    # columns: gate, drain and substrate driven in turn; rows: current into each
+    y_transistor = -np.stack([np.stack(port, -1) for port in (gate_port, drain_port, substrate_port)], -1)
     y_analysis = 1 / series_feedback(y_transistor, 1 / -feed) / 2
 
     def load(code, vtune):

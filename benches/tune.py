@@ -5,9 +5,11 @@ from tacit_tank.bench import run
 from tacit_tank.macro import TUNING, oscillation
 from tacit_tank.spice import Environment, figure, retargeted
 from tacit_tank.trim import TRIM_VTUNE, trim
+from tacit_tank.tuning import tuning_figures
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 25.0
+STEPS = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 
 def main():
@@ -17,11 +19,13 @@ def main():
     figure("code", code)
 
     frequencies = {}
-    for vtune in TUNING:
+    for vtune in STEPS:
         frequencies[vtune] = oscillation(env, code, vtune)[0]
-        figure(f"f_{int(vtune * 10):02d}_mhz", frequencies[vtune], 6)
+        figure(f"f_{int(round(vtune * 10)):02d}_mhz", frequencies[vtune], 6)
     figure("f_low_mhz", min(frequencies[TUNING[0]], frequencies[TUNING[-1]]), 6)
     figure("f_high_mhz", max(frequencies[TUNING[0]], frequencies[TUNING[-1]]), 6)
+    for name, value in tuning_figures(frequencies, TRIM_VTUNE).items():
+        figure(name, value)
 
 
 if __name__ == "__main__":

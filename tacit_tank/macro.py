@@ -1,9 +1,7 @@
 """The macro in its bench: supply, reference, enable, trim bits, tuning and the mixer's load."""
 
-import numpy as np
-
 from .measure import frequency, swing
-from .spice import SimulationError, read_table
+from .spice import read_table
 
 SUPPLY_OHM = 0.5
 SOURCE_OHM = 1e3
@@ -14,6 +12,15 @@ RUN_NS = 40.0
 STEP_PS = 2
 TUNING = (0.2, 0.6, 1.0)  # ends and middle of the VTUNE range
 
+# The tank is kicked by a short differential charge pulse from the DC operating point, never by .ic
+# with uic: under uic the kit's OSDI devices start with no charge, draw it from the bias filters in the
+# first step, and leave them off by tens of mV for microseconds.
+KICK_AT_PS = 10.0
+KICK_EDGE_PS = 1.0
+KICK_WIDTH_PS = 2.0
+KICK_END_PS = KICK_AT_PS + 2 * KICK_EDGE_PS + KICK_WIDTH_PS
+TANK_DIFF_F = 0.7e-12     # differential tank capacitance, only to size a kick near the final amplitude
+
 
 def bits(code):
     if not 0 <= code <= 31:
@@ -21,8 +28,15 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
 
 
-def fixture(code, vtune, vdd, enable="high"):
-    """Bench around X1: real source impedances and the mixer's gate load."""
+def kick_source(charge):
+    """A pulse of charge (C) into TP and out of TN: a differential step on the tank with no coil current."""
+    amps = charge / ((KICK_WIDTH_PS + KICK_EDGE_PS) * 1e-12)
+    return (f"IKICK x1.tn x1.tp pulse(0 {amps:.6g} {KICK_AT_PS:g}p {KICK_EDGE_PS:g}p {KICK_EDGE_PS:g}p "
+            f"{KICK_WIDTH_PS:g}p 1)")
+
+
+def fixture(code, vtune, vdd, enable="high", charge=0.0):
+    """Bench around X1: real source impedances, the mixer's gate load and the tank's kick."""
     if enable == "high":
         en = f"VEN ENS 0 {vdd}"
     elif enable == "low":
@@ -46,50 +60,20 @@ def fixture(code, vtune, vdd, enable="high"):
         f"CLN OUTN 0 {LOAD}",
         "X1 VDD 0 IREF EN VTUNE B4 B3 B2 B1 B0 OUTP OUTN tacit_tank",
     ]
+    if charge:
+        lines.append(kick_source(charge))
     return "\n".join(lines)
 
 
-def operating_point(env, name, code, vtune, enable):
-    """Solve the DC point and return every node voltage as .ic lines."""
-    path = env.folder / f"{name}.ic"
-    body = fixture(code, vtune, env.vdd, enable) + f"\n.control\nop\nwrnodev {path.name}\n.endc"
-    env.run(name, body)
-    if not path.exists():
-        raise SimulationError(f"{name}: no operating point written")
-    lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
-    if not lines:
-        raise SimulationError(f"{name}: operating point is empty")
-    return lines
-
-
-def kicked(lines, volts):
-    """Move the tank nodes apart by volts, half each way; nothing else changes."""
-    moved = []
-    found = 0
-    for line in lines:
-        node, value = line[4:].split("=")
-        node = node.strip()
-        if node in ("v(x1.tp)", "v(x1.tn)"):
-            sign = 1 if node == "v(x1.tp)" else -1
-            line = f".ic {node} = {float(value) + sign * volts / 2:.9g}"
-            found += 1
-        moved.append(line)
-    if found != 2:
-        raise SimulationError("tank nodes missing from the operating point")
-    return moved
-
-
 def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag=""):
-    """Short transient started near the final amplitude; returns time and OUTP - OUTN."""
+    """Short transient kicked near the final amplitude; returns time and OUTP - OUTN."""
     name = f"osc_c{code}_v{vtune:g}{tag}"
-    start = kicked(operating_point(env, name + "_op", code, vtune, "high"), kick)
     data = env.folder / f"{name}.txt"
     body = "\n".join([
-        fixture(code, vtune, env.vdd, "high"),
-        *start,
+        fixture(code, vtune, env.vdd, "high", kick * TANK_DIFF_F),
         ".control",
         "save v(outp) v(outn)",
-        f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p uic",
+        f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
         f"wrdata {data.name} v(outp)-v(outn)",
         ".endc",
     ])
