@@ -2,6 +2,7 @@
 """settle bench: the vco start-up run out to 2 us, to show that 300 ns reaches the final amplitude."""
 
 from tacit_tank.bench import run
+from tacit_tank.macro import KICK_END_PS
 from tacit_tank.measure import settling_time, swing
 from tacit_tank.spice import Environment, figure
 
@@ -14,6 +15,8 @@ WINDOW_NS = 40.0
 def main():
     env = Environment()
     time, tank, out, _, _ = start_up(env, "settle", LONG_NS)
+    kicked = time >= KICK_END_PS * 1e-12
+    time, tank, out = time[kicked], tank[kicked], out[kicked]
     edge = EDGE_NS * 1e-9
     short = time <= STOP_NS * 1e-9
 

@@ -26,7 +26,7 @@ def main():
     nodes = sorted({node for terminals in DEVICES.values() for node in terminals} | {WELL, SOURCE, *VARACTOR})
     time, _, _, _, probed = start_up(env, "stress", STOP_NS, [f"v({node})" for node in nodes])
 
-    # from the enable edge on: the uic start settles the inner nodes in its first picoseconds
+    # from the enable edge on, while the macro runs
     after = time >= EDGE_NS * 1e-9
     volts = {node: probed[f"v({node})"][after] for node in nodes}
 

@@ -72,6 +72,8 @@ def main():
     env = Environment()
     time, tank, out, supply, _ = start_up(env, "vco", STOP_NS)
 
+    # Before the kick the tank sits at zero with round-off on it, which cycle counting reads as cycles.
+    kicked = time >= KICK_END_PS * 1e-12
     edge = EDGE_NS * 1e-9
     near = (time >= edge + 1.8e-9) & (time <= edge + 2.2e-9)
     if not near.any():
@@ -80,7 +82,7 @@ def main():
     steady = STOP_NS * 1e-9 - 40e-9
     figure("kick_mv", kick_step(time, tank) * 1e3)
     figure("seed_mv", seed * 1e3)
-    figure("t90_ns", settling_time(time, tank, edge) * 1e9)
+    figure("t90_ns", settling_time(time[kicked], tank[kicked], edge) * 1e9)
     figure("swing_mvpp", swing(time, out, steady) * 1e3)
     figure("f_mhz", frequency(time, out, steady) / 1e6, 6)
 

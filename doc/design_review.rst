@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations and no simulation. Each row gives the failing case found, its severity, the fix taken
-into the design and the bench or row that shows it. The last two rows come from a second reading of
-the plan. The state column says how far the first cut on the schematic goes today; its figures come from
-the last ``signoff run signoff/tacit-tank.toml`` on the schematic unless the row names another run.
+into the design and the bench or row that shows it. S1 and S2 come from a second reading of the first
+cut, and R12 to R22 from a third, after the first cut missed the tuning rows. The state column says
+how far the design on the schematic goes today. Its figures come from the last
+``signoff run signoff/tacit-tank.toml`` on the schematic unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -18,99 +19,179 @@ the last ``signoff run signoff/tacit-tank.toml`` on the schematic unless the row
      - Covered by
      - State
    * - R1
-     - The parallel conductance of a capacitively degenerated half is w Cs x/(1+x^2), never above
-       w Cs/2. With Cs near 55% of the side and a loaded Q of 9 the ratio was 2.4 to 2.7 at best,
-       and gm n(1-n) overstated it by 40%.
+     - The parallel conductance of a capacitively degenerated half is w Cs x/(1+x^2), never above w
+       Cs/2. With Cs near 55% of the side and a loaded Q of 9 the ratio was 2.4 to 2.7 at best, and gm
+       n(1-n) overstated it by 40%.
      - serious
-     - 6 nH coil, Cs at least 55% of the side, loaded Q at least 10.5, gm near 0.7 w (C1+C2),
-       sizing from the exact expression
+     - 6 nH coil, loaded Q at least 10.5, gm near w (C1+C2), sizing from the exact expression
      - ``negr`` analysis beside ``.ac``; rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the schematic (worst 2.07, fast, 85 C)
+     - met at every corner on the schematic (worst 2.14, fast, 85 C; x 0.91 there); loaded Q 12.8 at tt
+       (``make shares``)
    * - R2
-     - Each half is a grounded Colpitts, so the even mode (a quarter of the odd-mode L) resonates
-       near 6 GHz with a ratio of about 1.6, and the enable edge kicks it.
+     - Each half is a grounded Colpitts, so the even mode (a quarter of the odd-mode L) resonates near
+       6 GHz with a ratio of about 1.6, and the enable edge kicks it.
      - serious
-     - R_ct of about 50 ohm from VDD to the coil's centre tap (no DC flows in it)
+     - R_ct from VDD to the coil's centre tap (no DC flows in it)
      - ``negr`` even-mode ``.ac``; row even_mode
-     - met at every corner on the schematic (worst 0.68)
+     - met at every corner on the schematic (worst 0.67)
    * - R3
      - "Q = 12 per half" gave 1.57 ohm per half and a differential Q of 19.
      - serious
      - 3.77 ohm per half, w (L + M)/12 at 2.4 GHz
      - ``negr`` prints coil_q
-     - built
+     - built (coil_q 12.0)
    * - R4
-     - At the slow corner the tail gate charging from 0 V through its filter puts t90 near 200 ns,
-       and a 4 MHz corner filters nothing at 1 MHz offset.
+     - At the slow corner the tail gate charging from 0 V through its filter puts t90 near 200 ns, and
+       a 4 MHz corner filters nothing at 1 MHz offset.
      - serious
-     - Reference and filter stay biased while EN is low, EN switches series devices in the legs,
-       filter corner at most 300 kHz
+     - Reference and filter stay biased while EN is low, EN switches series devices in the legs, filter
+       corner at most 300 kHz
      - row startup_time
-     - met at every corner on the schematic (worst t90 20.4 ns)
+     - met at every corner on the schematic (worst t90 15.5 ns)
    * - R5
-     - The divider's parallel capacitance grows as the swing limits Gm, so f falls up to 5% from
-       the small-signal value.
+     - The divider's parallel capacitance grows as the swing limits Gm, so f falls up to 5% from the
+       small-signal value.
      - serious
      - Code 16 centred on the transient frequency, model takes the divider at steady-state Gm
      - row model_agreement, ``negr`` prints large_signal_shift_pct
-     - code 16 centred at tt (2438.3 MHz); model not built
+     - code 16 centred at tt (2440.7 MHz, shift 4.8%); model not built
    * - R6
      - cap_cmim moves 10% each way, so a 6 to 9 MHz LSB misses the fast corner by 12 to 33 MHz.
      - serious
-     - LSB 8 to 10 MHz at tt, cap_cmim at most 75% of the tank, closer of the last two codes,
-       re-centring after extraction
+     - LSB 8 to 10 MHz at tt, cap_cmim at most 75% of the tank, closer of the last two codes, re-
+       centring after extraction
      - row trim, at every process corner
-     - met at every corner on the schematic (codes 7, 16 and 27)
+     - met at every corner on the schematic (codes 7, 17 and 28, error at most 3.8 MHz); the LSB is 7.2
+       MHz, taken finer by R20 and listed as a budget miss
    * - R7
      - 70 MHz of reach above 0.6 V leaves a drifted die 1.5 MHz short of 2484 MHz.
      - serious
-     - 80 MHz up and 75 MHz down from 0.6 V at the worst corner
+     - Reach from the trimmed point as in R20
      - rows tuning_low, tuning_high
-     - missed: the varactor reaches 50 MHz of the 84 MHz band, listed as pending
+     - met at every corner on the schematic with 6.2 MHz to spare at the upper end and 9.1 MHz at the lower
    * - R8
-     - The 1 mV seed decays for tens of ns before the core has gain, and an ``.ic`` without uic
-       invents 0.2 mA of coil current.
+     - The 1 mV seed decays for tens of ns before the core has gain, and an ``.ic`` without uic invents
+       0.2 mA of coil current.
      - serious
      - R4, and a seed written from the EN-low operating point with uic
      - ``vco`` prints seed_mv at EN + 2 ns
      - built
    * - R9
-     - VTUNE through 10 kOhm at 350 MHz/V gives -110 dBc/Hz at 1 MHz alone, and the varactor gate
-       bias resistors add the same kind of term.
+     - VTUNE through 10 kOhm at 350 MHz/V gives -110 dBc/Hz at 1 MHz alone, and the varactor gate bias
+       resistors add the same kind of term.
      - serious
-     - VTUNE through 1 kOhm, Kvco at most 300 MHz/V, gate bias resistors budgeted, tuning term in
-       the model
+     - VTUNE through 1 kOhm, Kvco at most 300 MHz/V, gate bias resistors budgeted, tuning term in the
+       model
      - row noise
-     - noise bench not built
+     - noise bench not built; peak Kvco 154 MHz/V (``tune``)
    * - R10
      - Varactor gates at VSS tune on the depletion tail, with 38% of the range above the midpoint.
      - serious
-     - Gates biased from VB near 0.6 V
-     - ``tune`` prints f at 0.2, 0.6 and 1.0 V
-     - built; tune prints all three
+     - Gates biased from VB (0.40 V since R13)
+     - ``tune`` prints f at 0.2 to 1.0 V in 0.2 V steps
+     - built; 57.6 MHz up and 55.0 MHz down at tt, code 16 (design notes)
    * - R11
      - The tuning rows are 12 points of about 10 transients, so the whole run is nearer 6,000 CPU s.
      - minor
      - Budget of 6,000 CPU s, planted faults aimed at ``negr``
      - CI wall time in the README
-     - CI wall time 2391 s on two cores (clean clone, bash .ci/run), in the README
+     - CI wall time in the README
    * - S1
-     - A start-up ratio taken at code 16 and 0.6 V is a setting the die never uses. At the fast
-       corner the trimmed code is near 30, and the ratio falls roughly as f cubed across the
-       tuning range.
+     - A start-up ratio taken at code 16 and 0.6 V is a setting the die never uses. At the fast corner
+       the trimmed code is near 30, and the ratio falls roughly as f cubed across the tuning range.
      - serious
      - ``negr`` estimates the corner's trimmed code (small-signal f at every code, scaled to the
-       transient f at code 16) and prints the least ratio over both codes around 2440 MHz at VTUNE
-       0.2, 0.6 and 1.0 V
+       transient f at code 16) and prints the least ratio over both codes around 2440 MHz at VTUNE 0.2,
+       0.6 and 1.0 V
      - rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the schematic; 2.07 against the 2.3 budget, listed
+     - met at every corner on the schematic; 2.14 at worst against the 2.3 budget, listed
    * - S2
      - Noise on VB reaches both varactor gates together and so acts with the full Kvco, like VTUNE
        noise, but the phase-noise model counted only VTUNE's source and the gate resistors.
      - serious
-     - VB filter sized for its own budget line, VB noise from ``.noise`` at 1 MHz with its filter
-       and reference device, times the full Kvco, in the model's total
-     - row noise
-     - VB filter built (196 kOhm, 24 pF, 34 kHz). ``make vbnoise`` (``.noise`` of ``vco_tail``
-       at tt, with the reference device and filter) gives 1.94 nV/sqrt(Hz) on VB at 1 MHz, a
-       -130.4 dBc/Hz line at 220 MHz/V. Noise bench and model not built
+     - VB filter sized for its own budget line, VB noise from ``.noise`` at 1 MHz with its filter and
+       reference device, times the full Kvco, in the model's total
+     - row noise; ``make vbnoise``
+     - VB filter built (600 kOhm, 21.7 pF, 12 kHz). ``make vbnoise`` gives 1.55 nV/sqrt(Hz) on VB at 1
+       MHz at tt and 1.65 at 85 C, a -130.7 dBc/Hz line at 250 MHz/V. Noise bench and model not built
+   * - R12
+     - The core's bulk at VSS makes gmb a loss at the feedback node: about 76% of the ceiling w Cs/2
+       and a worst ratio of 2.07.
+     - serious
+     - M1, M2 in isolboxes with the bulk at the source, two boxes a device
+     - rows startup_ratio, startup_ratio_mismatch; ``negr`` analysis against ``.ac``
+     - built; worst ratio 2.14 with the larger varactor, analysis within 0.27%. Magic's extraction of
+       the box is checked when the core is drawn
+   * - R13
+     - A varactor at 18% of the side spans about 50 MHz, and gates near 0.6 V are not the steepest
+       bias.
+     - serious
+     - Two Nx = 8 varicaps behind 3 x 30 um coupling units a side (32% of the side), VB 0.40 V from the
+       reference current
+     - rows tuning_low, tuning_high; ``tune``; ``make shares``
+     - met; 112.5 MHz at tt, code 16 (design notes); varactor 31.5% of the side (``make shares``)
+   * - R14
+     - A bank unit Q of 80 keeps 7.8 fF off a unit, 426 fF at code 16, and buys back little loss.
+     - serious
+     - 5 um switches, 2.95 um units, 70 um rhigh bias
+     - ``make bank``; ``make shares``
+     - met: 175.6 fF at code 0 (12.5% of the side), 309.1 fF and Q 68 at code 16
+   * - R15
+     - A smaller coil (2 nH per side) made both ratio and span worse.
+     - minor
+     - The 6 nH coil stays
+     - recorded in the design notes
+     - 6 nH kept
+   * - R16
+     - The stronger isolated core also raises the even mode, 0.99 at slow, -20 C in the trial.
+     - serious
+     - More even-mode damping, at most 0.8 at every corner
+     - row even_mode
+     - met (worst 0.67, fast, -20 C)
+   * - R17
+     - Kvco about doubles with the larger varactor, so the tuning-port, gate-bias and VB terms grow,
+       and VB from an ideal source is not the IP.
+     - serious
+     - VB from the reference current by the kit's devices and filtered; each term printed by the noise
+       bench
+     - row noise; ``make vbnoise``
+     - VB built (0.40 V, 1.65 nV/sqrt(Hz) at 85 C); noise bench not built
+   * - R18
+     - The trial varactor used Nx = 15 and 48 um capacitors, past the kit's generators, and the first
+       cut's 60 um to 126 um capacitors break MIM.g.
+     - serious
+     - svaricaps of Nx at most 10 in parallel, every cap_cmim at most 30 um a side, larger ones as
+       arrays
+     - the netlists (``make``); LVS of vco_varactor and vco_core when drawn
+     - built in every cell; the largest cap_cmim is 30 um square
+   * - R19
+     - Magic extracts no isolbox, and the box junction with its p-well resistance costs 2 to 4% of the
+       ratio, which capacitance-only extraction does not see.
+     - serious
+     - isolbox instances at their drawn sizes (8.68 um x 14.77 um) with an estimated 150 Ohm p-well
+       resistance (ptap1) in each; the kit's KLayout box read into Magic; taps on four sides
+     - row startup_ratio with the p-well resistance in the core; the core's LVS stays open as 'tool:'
+       when drawn
+     - built on the schematic; 200 Ohm against 1 Ohm cost 7% on a copy (design notes). Layout not drawn
+   * - R20
+     - A reach of 50 MHz each way is less than its own terms: 44 MHz plus a 4.5 MHz residual plus 7 MHz
+       of drift.
+     - serious
+     - Reach at least 55.5 MHz up and 51.5 MHz down at every corner; VB places the window; finer LSB as
+       an option
+     - rows tuning_low, tuning_high; ``tune`` prints reach_up_mhz and reach_down_mhz
+     - rows met with 6.2 MHz to spare; the reach budget is missed (55.3 up, 50.2 down at slow, 85 C,
+       1.32 V) and listed; the rows hold because the drift is 3 MHz and the residual 3.8 MHz
+   * - R21
+     - Raising R_ct above w L_e makes the even mode worse, since the coil's even-mode loss falls.
+     - serious
+     - R_ct sized from the even-mode ``.ac`` at slow, -20 C: 31.5 Ohm
+     - row even_mode; the sweep in the design notes
+     - met (worst 0.67)
+   * - R22
+     - Tuning noise terms taken at 220 MHz/V and 25 C understate them at the peak Kvco and 85 C.
+     - minor
+     - Terms at the peak Kvco and 85 C, peak Kvco at most 250 MHz/V, gate-bias resistance doubled
+     - row noise; ``tune`` prints kvco_peak_mhz_per_v
+     - peak Kvco 154 MHz/V; gate bias 410 kOhm (-119.8 dBc/Hz at 250 MHz/V, hand calculation); noise
+       bench not built

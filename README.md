@@ -9,25 +9,32 @@ the same search.
 ```
                  VDD
                   |
-                 R_ct 51 ohm (even-mode damping)
+                 R_ct 31 ohm (even-mode damping)
                   |
         +---------+---------+    vco_inductor: 6 nH differential, k = 0.6, Q 12
   TP ---+ L/2 ~~~~~~~~~ L/2 +--- TN
    |                            |
-   +--- vco_bank (B4..B0) ------+    31 cap_cmim units, sg13_lv switches
-   +--- vco_varactor -----------+    sg13_hv_svaricap pair: well on VTUNE, gates from VB
+   +--- vco_bank (B4..B0) ------+    31 switched cap_cmim units, 7.2 MHz a step
+   +--- vco_varactor -----------+    two sg13_hv_svaricap pairs: well on VTUNE, gates from VB
    +--- vco_buffer -------------+--> OUTP, OUTN (source followers, legs from NB)
    |                            |
-  vco_core: M1 (gate TP), M2 (gate TN), drains at VDD, C1 gate to source, C2 source to VSS
+  vco_core: M1 (gate TP), M2 (gate TN) in isolboxes, bulk at source, drains at VDD,
+            C1 gate to source, C2 source to VSS
    |                            |
    SP                           SN
-   +--- vco_tail: mirror legs from IREF, RC-filtered gate, EN switches ---+
+   +--- vco_tail: mirror legs from IREF, RC-filtered gate, EN switches, VB ---+
 ```
 
 Each half is a common-drain Colpitts, so seen from the tank it is a series-feedback negative resistance.
 `tacit_tank/negres.py` takes the z parameters of one half from an `.ac` run, forms the impedance at the gate
 and its parallel admittance, and finds the frequency and the start-up ratio where the tank's susceptance
 cancels. The `negr` bench prints that analysis beside the same figures measured directly on the core.
+
+The tank is shared between the divider, which sets the start-up ratio, and the varactor, which sets the
+tuning span. The core sits in the kit's isolbox with its bulk on its own source, so no body-effect current
+loads the feedback node, and the bank keeps a small off floor. That leaves a third of the side's
+capacitance to the varactor, whose gates are biased at 0.40 V from the reference current. `make shares`
+prints each block's share, and the design notes show how the balance was reached.
 
 ## Pins
 
@@ -44,31 +51,34 @@ cancels. The `negr` bench prints that analysis beside the same figures measured 
 
 Every figure below comes from one `signoff run signoff/tacit-tank.toml` on the schematic of all five
 cells (with estimated wire loads), at the three locked corners: tt (1.2 V, 25 C), slow (ss, 1.08 V,
-wcs passives) and fast (ff, 1.32 V, bcs passives), each at -20 C and 85 C where the row asks for both.
-No cell is drawn yet, so nothing here is from an extracted layout.
+wcs passives) and fast (ff, 1.32 V, bcs passives), each at -20 C and 85 C where the row asks for both,
+and at 1.08 V and 1.32 V for the tuning rows. No cell is drawn yet, so nothing here is from an extracted
+layout.
 
 | Row | Limit | tt | Worst | At | State |
 |---|---|---|---|---|---|
-| Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.18 (85 C) | 2.07 | fast, 85 C | met |
-| Start-up ratio, 30 mismatch samples | at least 2 | 2.30 to 2.33 | 2.30 | tt, sample 16 | met |
-| Start-up t90 from the enable edge | at most 200 ns | 17.1 ns | 20.4 ns | slow, 85 C | met |
-| Even-mode ratio | at most 1 | 0.67 (-20 C) | 0.68 | fast, -20 C | met |
-| Trim error at the verified code | at most 7 MHz | 1.7 MHz (code 16) | 3.2 MHz (code 27) | fast | met |
-| Tuning, lower end | at most 2400 MHz | 2419.2 MHz | 2422.0 MHz | fast, 85 C, 1.32 V | missed |
-| Tuning, upper end | at least 2484 MHz | 2462.4 MHz | 2459.3 MHz | slow, 85 C, 1.08 V | missed |
-| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1098.9 mVpp (85 C) | 1072.4 mVpp | fast, 85 C | met |
-| Power | at most 16 mW | 8.30 mW | | tt | met |
-| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1227.9 mVpp | | tt | met |
-| Function at every corner | at least 400 mVpp | 1208.8 mVpp (85 C) | 1175.2 mVpp | slow, 85 C | met |
+| Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.28 (85 C) | 2.14 | fast, 85 C | met |
+| Start-up ratio, 30 mismatch samples | at least 2 | 2.36 to 2.41 | 2.36 | tt, sample 16 | met |
+| Start-up t90 from the enable edge | at most 200 ns | 13.3 ns | 15.5 ns | slow, 85 C | met |
+| Even-mode ratio | at most 1 | 0.65 (-20 C) | 0.67 | fast, -20 C | met |
+| Trim error at the verified code | at most 7 MHz | 3.2 MHz (code 17) | 3.8 MHz (code 7) | slow | met |
+| Tuning, lower end | at most 2400 MHz | 2382.6 MHz (85 C, 1.32 V) | 2390.9 MHz | slow, -20 C, 1.32 V | met |
+| Tuning, upper end | at least 2484 MHz | 2490.2 MHz (85 C, 1.08 V) | 2490.2 MHz | tt, 85 C, 1.08 V | met |
+| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1287.5 mVpp (85 C) | 1224.6 mVpp | slow, 85 C | met |
+| Power | at most 16 mW | 10.22 mW | | tt | met |
+| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1403.3 mVpp | | tt | met |
+| Function at every corner | at least 400 mVpp | 1354.8 mVpp (85 C) | 1266.1 mVpp | slow, 85 C | met |
 | Phase noise at 1 MHz | at most -110 dBc/Hz | | | | not built |
 | Model against transient | at most 1% | | | | not built |
 
-In the same run, the `vco` bench at tt runs at 2436.5 MHz at code 16 and 0.6 V with 1228 mVpp at the outputs, reaches 90%
-of its final swing 17.1 ns after the enable edge and draws 8.30 mW. The series-feedback analysis agrees
-with `.ac` on the core within 1.9% in start-up ratio and 0.6% in frequency (`negr` in the same run, worst at the slow corner). The
-varactor tunes 50 MHz over 0.2 V to 1.0 V against the 84 MHz the band needs, so both tuning rows are
-missed and stay in `signoff/pending` with their best figures. The design notes give the cause and the
-attempts so far.
+In the same run, the `vco` bench at tt runs at 2440.7 MHz at code 16 and 0.6 V with 1403 mVpp at the
+outputs, reaches 90% of its final swing 13.3 ns after the enable edge and draws 10.22 mW. The trim lands on
+codes 7, 17 and 28 at slow, tt and fast. With the code held, `tune` reaches at least 55.3 MHz up and 50.2 MHz
+down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts by 3 MHz at most over temperature and supply, and
+the steepest Kvco is 154 MHz/V. The series-feedback analysis agrees with `.ac` on the core within 0.27% in
+start-up ratio and 0.01% in frequency (`negr`, worst at fast, -20 C). Three budgets of the plan are missed
+while their rows are met, and stay in `signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up
+and 51.5 MHz down, and the LSB of 8 to 10 MHz.
 
 ## Running it
 
@@ -81,7 +91,18 @@ one verdict line, and only SIGNOFF PASS is signed off. Until then the open items
 make run     # the whole VCO at tt: f, swing, t90 and power (also at -20 C and 85 C)
 make test    # netlists, unit tests, signoff run, then the pending list
 make bank    # vco_bank alone at tt: side-equivalent capacitance and Q at 2.44 GHz for every code
-make vbnoise # vco_tail alone at tt: noise on VB at 1 MHz and its phase-noise line at 220 MHz/V
+make vbnoise # vco_tail alone at tt, 25 C and 85 C: VB, its noise at 1 MHz and its line at 250 MHz/V
+make shares  # every tank block alone at tt and fast 85 C: capacitance, conductance and share of the side
+```
+
+Three records are kept outside CI, since they take longer than it should (`benches/records.toml` adds
+their corners and benches to the sign-off configuration). Their results are in the design notes.
+
+```
+make crossings # each block's bench at the crossings: slow and cold, fast and hot at 1.08 V, and
+               # slow transistors with fast passives and the reverse
+make settle    # the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
+make stress    # the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 ```
 
 `make` alone netlists the five schematics into `build/`. `bash .ci/run` installs what the build uses and
@@ -93,10 +114,10 @@ run ended in SIGNOFF OPEN with the items of `signoff/pending` open.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the five leaf cells; `gen_vco_bank.py` writes `vco_bank.sch` |
+| `xschem/` | the five leaf cells; `gen_vco_bank.py` and `gen_vco_tail.py` write `vco_bank.sch` and `vco_tail.sch` through `schematic.py`, and the other three are drawn by hand |
 | `src/` | the hand-written top level and the coil model |
-| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform measurements |
-| `benches/` | the command testbenches that `signoff` runs at each corner, and two plain ngspice decks for single blocks (`make bank`, `make vbnoise`) |
+| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements |
+| `benches/` | the command testbenches that `signoff` runs at each corner, three plain ngspice decks for single blocks (`make bank`, `make vbnoise`, `make shares`), and the records run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests; `tests/cases/` holds the planted circuit fault |
 | `doc/` | the design review table and the design notes |
@@ -106,3 +127,9 @@ run ended in SIGNOFF OPEN with the items of `signoff/pending` open.
 The kit's sg13_hv_svaricap holds a well diode whose junction potential goes negative in ngspice above
 about 50 C, which turns every run at 85 C into NaN. The testbenches switch that diode's model to the
 temperature update its card was written for (see the design notes). No other kit file is changed.
+
+The core's isolbox model is marked initial by the kit and has no statistics, so the mismatch run does
+not vary it. `signoff` cannot read an isolbox in a schematic for LVS today, so when the core is drawn its
+LVS will stay open with a 'tool:' reason and a configuration without the boxes will stand in. The p-well
+resistance between each box junction and its tap is an estimate (150 Ohm, a ptap1 in the schematic)
+until the layout measures it.

@@ -1,7 +1,8 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix taken. Figures name the
-run that produced them; all come from the schematic.
+Failures met while building the circuit, each with its cause and the fix taken. Figures name the
+run that produced them, and all come from the schematic, since no cell is drawn yet. Where a run was
+made on a copy of the netlists and its deck is not in the project, the note says so.
 
 ## Series-feedback analysis 17% above the transistors
 
@@ -13,15 +14,37 @@ AC ground never sees them. The transistor is now measured as a three-port (gate,
 against the source) and the series-feedback expression reduces it with drain and bulk at AC
 ground. The same run then agreed within 2% in ratio and 0.7% in frequency.
 
+The core now sits in isolboxes with its bulk on its own source, so the third port is the substrate,
+reached through the box's deep n-well junction. `tacit_tank/negres.py` grows the half from TP and SP
+through the inner p-well nodes, so the box and its tap go with the transistor. The analysis agrees with
+`.ac` on the core within 0.27% in ratio and 0.01% in frequency at every corner (`negr`, sign-off run).
+
 ## Bank off-state floor twice its budget
 
-The bank holds 426 fF side-equivalent at code 16 against the 200 fF budget (`make bank`, the bank alone
-at tt and 2.44 GHz, schematic). At code 0 it still holds 256 fF: 15 fF of estimated wiring on each tank
-node and 7.8 fF for each of the 31 units with its switch off. A switch small enough to meet the floor
-(about 2 um) gave a unit Q near 30 in the same bench run on a copy of the bank, so the floor and the Q
-of at least 80 cannot both be met with sg13_lv_nmos in this topology. The Q was kept. The larger bank
-capacitance is taken out of the divider's share, so the start-up ratio at tt is lower than the 2.6 of
-the plan. It stays listed as a budget miss.
+The first bank held 426 fF side-equivalent at code 16 against the 200 fF budget (`make bank`, the bank
+alone at tt and 2.44 GHz, schematic). At code 0 it still held 256 fF: 15 fF of estimated wiring on each
+tank node and 7.8 fF for each of the 31 units with its 12 um switch off. That switch was sized for a
+unit Q of 80, which buys back less than 3% of the tank's loss, because the coil's Q of 12 dominates.
+
+The bank now has 5 um switches in one finger, 2.95 um units and 0.5 um x 70 um rhigh bias resistors.
+`make bank` gives 175.6 fF at code 0 (12.5% of the side), 309.1 fF at code 16 with a Q of 68, and an
+8.3 fF step (7.2 MHz). The floor falls with the switch's junctions and with the bias resistor's length,
+because the kit's rhigh model puts half of its body capacitance at each end. These are the variants run
+with `make bank` on copies of the generator:
+
+| Switch | Unit | rhigh | Code 0 (fF) | Code 16 (fF) | Q at 16 | Step (fF) |
+|---|---|---|---|---|---|---|
+| 12 um, 4 fingers | 3.45 um | 100 um | 256 | 426 | 121 | 10.6 |
+| 4 um, 2 fingers | 3.45 um | 100 um | 189 | 393 | 45 | 12.8 |
+| 5 um, 2 fingers | 3.15 um | 100 um | 190 | 346 | 65 | 9.7 |
+| 5 um, 1 finger | 3.15 um | 100 um | 201 | 351 | 70 | 9.4 |
+| 5 um, 1 finger | 3.15 um | 50 um | 171 | 336 | 52 | 10.4 |
+| 5 um, 1 finger | 2.95 um | 70 um | 176 | 309 | 68 | 8.3 |
+
+The finer step is what the fast corner needs. There the trim lands on code 28, and the bank then holds
+almost all of its units whatever the floor, so only a smaller unit frees capacitance for the divider.
+The step is under the plan's 8 to 10 MHz, listed as `lsb_budget`, and the trim still lands on codes 7,
+17 and 28 at slow, tt and fast (`trim`, sign-off run).
 
 ## Bank bias resistors
 
@@ -34,12 +57,24 @@ The extracted bank must be checked for this.
 
 ## Seed from the enable-low point
 
-ngspice 45 has no `wric`, and an `.ic` cannot be set from a control block after the circuit is parsed.
-The `vco` bench is therefore a command: one run solves the enable-low operating point and writes every
-node with `wrnodev`, and the transient reads those lines back with the tank nodes moved 1 mV apart (0.5
-mV each way) and runs with uic, so no coil current is invented. The seed decays to 0.16 mV by EN + 2 ns
-(`vco` at tt in the sign-off run), because the core needs most of a nanosecond after the edge to pull
-its sources down and reach its gain.
+The seed must be 1 mV across the tank with no coil current, and the bias must be settled as it is on a die
+whose reference always flows. The first `vco` bench solved the enable-low operating point, wrote every
+node with `wrnodev`, and read the lines back as `.ic` with the tank nodes 1 mV apart, running with uic.
+The 2 us run at slow (`make settle`) then showed the tank amplitude still rising, 5.7% between 300 ns and
+2 us. Probing the run showed the tail gate NT 23 mV below its operating point before the enable edge, and
+recovering with the 1 us of RT and CT. The cause is uic with the kit's OSDI devices (PSP, the r3_cmc
+resistors and the varicap): they start with no charge and draw it in the first time step, so every
+capacitor-held node that feeds a gate is kicked. In a five-line deck (not kept), a 20 pF node at 0.7 V
+with one 10u/1u nmos gate on it fell by 1.9 mV in the first 100 ps with uic, and by 0.1 nV without. Every short transient of `trim`, `tune` and
+`drive` started the same way, with NT, NB and the varactor gates off by tens of mV.
+
+No bench uses uic now. The transient starts from its own DC operating point, and a current pulse of
+3 ps between the tank nodes (from a bench source on x1.tp and x1.tn) moves charge from one side to the
+other, so the tank starts with a differential voltage and no coil current. The `vco` bench sizes that
+charge in a 60 ps run at the enable-low point, where the tank is linear, so the kick is 1.000 mV
+(`kick_mv`). The short frequency runs kick to about 0.3 V to start near the final amplitude. With the
+bias right, the `vco` bench at tt draws 10.2 mW where it drew 8.9 mW, and swings 1401 mVpp where it swung
+1234 mVpp (`signoff sim signoff/tacit-tank.toml vco --corner tt`).
 
 ## Every run at 85 C ended in NaN
 
@@ -99,4 +134,209 @@ about 375 fF of varactor, 26% of the side. The divider holds 55% for a worst sta
 the ratio falls about in proportion to that share. The 16 on units of the bank at code 16 hold 12% (16
 steps of 10.6 fF, `make bank`), and the buffer and wiring about 7%. That is 100% before the bank's off
 floor (17% today), so the tuning rows and the start-up row cannot both be met with this varactor and a
-single coil. The tuning rows stay listed as unmet with their best figures.
+single coil.
+
+That conclusion was wrong, because it held the largest loss in the tank fixed. With M1's bulk at VSS
+the body-effect current at the feedback node cost about a quarter of the divider's conductance, and
+the bank's off floor held 17% of the side. Both are gone in the rebalanced tank below, whose varactor
+holds 32% of the side and meets both tuning rows at every corner with 6 MHz or more to spare.
+## The isolated core
+
+With the core's bulk at VSS, gmb loads the feedback node, and the first cut's core gave about 76% of the
+ceiling w Cs/2 of the series-feedback conductance. M1 and M2 now sit in the kit's isolbox with their
+bulk tied to their own source. On a copy of the first cut's netlists with only that change, `negr` at tt
+and 85 C went from 2.18 to 2.53 with 200 Ohm of p-well resistance in each box (a run on copies, not kept).
+
+Each half is split in two 80 um devices (8 fingers of 10 um), one box each, so the four boxes can be
+drawn ABBA about the tank axis. The box sizes follow the rules seen on a throw-away isolated cell that
+passed DRC (one device of 4 fingers of 5 um, box 6.64 um x 9.77 um): the device's Activ with its guard
+ring, 0.59 um of p-well to the NWell's inner edge and 1.05 um of NWell, so the box is 3.28 um larger
+each way than the device with its ring. For 8 fingers of 10 um the ring is 5.40 um x 11.49 um, and the
+box 8.68 um x 14.77 um. Two boxes on different nets need 2.40 um between their NWell. The same cell
+showed that LVS of a box cannot pass in `signoff` today, so the core's LVS will stay open with a
+'tool:' reason when it is drawn, and a configuration without the boxes will stand in.
+
+The box junction and the drain junctions hang on the source node through the p-well's spreading
+resistance, which capacitance-only extraction will not see. The schematic carries it as a ptap1 of
+150 Ohm between each box's p-well and the source, the kit's tap model with its value set. The estimate
+takes the p-well under the device at about 3.5 kOhm/sq (the process specification gives no figure)
+and a strip 6.6 um wide tapped on both long sides, R = R_sheet W / (12 L) for a uniformly loaded strip,
+which gives about 150 Ohm. It matters: on a copy of the netlists at fast and 85 C, 200 Ohm against 1 Ohm
+cost 7% of the start-up ratio (2.10 against 2.23, a run on copies). The layout must tap each box on
+four sides and measure the resistance.
+
+## The rebalanced tank
+
+The tank was rebalanced step by step on copies of the netlists, judging the span at tt with the
+transient at code 16 and the start-up ratio at the worst point `negr` finds (fast, 85 C, the corner's
+trimmed code, the low end of the tuning range). The last row is the design, from the sign-off run.
+
+| Step | Change | f(0.6 V) at code 16 | Span at tt | Worst ratio |
+|---|---|---|---|---|
+| A | isolbox core (200 Ohm), bank 5 um / 3.15 um, two Nx = 8 varicaps behind 2 x 30 um units a side, VB 0.30 V | 2452 | 98.9 | 1.98 |
+| B | M1 120 um to 160 um, tail legs 130 um to 145 um | 2452 | 98.6 | 2.10 |
+| C | 3 x 30 um units a side, C1 and C2 cut to re-centre | 2441 | 106.7 | 2.00 |
+| D | bank 2.95 um units, 70 um rhigh; p-well 150 Ohm; C1 and C2 grown to re-centre | 2438 | 106.8 | 2.18 |
+| E | VB 0.40 V from the tail, C1 and C2 re-centred, 410 kOhm gate bias, R_ct 31 Ohm | 2439 | 106.9 | 2.14 |
+| F | the kick of the seed section in every bench, C1 and C2 grown 1.2% to re-centre | 2444 | 112.5 | 2.14 |
+
+Frequencies are in MHz from 40 ns transients of the whole macro at tt and 25 C (the macro's own
+`oscillation` at code 16, run on copies of the netlists for A to D and on the design for E and F). Steps
+A to E still started their transients with uic (see the seed section), so their bias was a few tens of mV
+off and their frequencies carry that error; F is the design as it stands. Steps A to D held VB
+with a resistor divider from IREF in a copy of the tail. Step B on the tuning rows left slow, 85 C,
+1.08 V short by 2.8 MHz at the high end; step C met both rows at slow and fast with 3 MHz to spare.
+Another variant, four coupling units a side with two Nx = 7 varicaps, ran 30 MHz higher at code 16 with
+105.1 MHz of span, about 101 MHz once re-centred, so the extra coupling does not pay for the smaller
+varicap.
+
+The gate bias sets where the window sits. At tt, code 16, 0.30 V gave 53.1 MHz up and 53.6 MHz down
+from the trim point, 0.35 V gave 54.2 and 52.4, and 0.40 V gave 55.1 and 50.7, with the span nearly the
+same. The band needs 4 MHz more up than down (it spans 2400 to 2484 MHz about a 2440 MHz trim point),
+so VB is 0.40 V.
+
+`make shares` gives each block alone at the tank node at 2.44 GHz, side-equivalent, on the schematic:
+
+| Block | C at tt (fF) | G at tt (uS) | Share | C at fast, 85 C (fF) | G at fast, 85 C (uS) |
+|---|---|---|---|---|---|
+| core with tail | 472.4 | -4033 | 33.5% | 435.2 | -3641 |
+| bank, code 16 | 309.1 | 70.1 | 21.9% | 283.6 | 74.3 |
+| varactor, 0.6 V | 444.4 | 62.0 | 31.5% | 443.7 | 56.9 |
+| buffer | 33.3 | -133.0 | 2.4% | 33.0 | -135.5 |
+| coil | | 1770 | | | 1770 |
+
+Shares are of the 1409 fF that the coil resonates with at 2.44 GHz. The blocks add up to 1259.2 fF at
+tt, 1.1% under the side's 1272.9 fF at the small-signal oscillation frequency of 2567.7 MHz (1.5% at fast),
+inside the 3% the table must close to. The core's small-signal capacitance is below its steady-state
+value, because it is Cs/(1 + x^2) with x = 0.56 as seen at the tank node. In steady state its Gm falls
+and it holds about Cs, 619 fF or 44% of the side, which moves the transient 4.8% below the small-signal
+frequency (`negr` large_signal_shift_pct at tt). The buffer's conductance is negative, as a source
+follower's input is with a capacitive load, and it offsets the bank's and varactor's losses, so the
+loaded Q is 12.8 at tt and 13.2 at fast.
+
+## Start-up against tuning
+
+The varactor's share and the divider's trade directly. At the small-signal optimum x = 1 the ratio is
+Q_L Cs/(2 C_side), and the worst point sits at the fast corner, where cap_cmim is 10% low, the trim
+takes code 28, and the divider's share is smallest. The sign-off run gives 2.14 there, 2.26 at fast and
+-20 C and 2.28 at tt and 85 C, against the 2.3 budget, while the row's limit of 2 holds everywhere and
+the mismatch samples at tt hold 2.36 to 2.41. The budget miss is listed as `startup_ratio_budget`.
+
+What each free lever gives, from the steps above:
+- The divider's share: 1% of the side moved from the varactor to the divider gives about 2.3% of ratio
+  and costs about 2.4 MHz of span (the four-unit variant above). Spending the 6 MHz that the upper tuning
+  row has to spare would bring the worst ratio to about 2.26 and leave the row no margin for extraction,
+  so it is not taken.
+- The core's gm: x is 0.91 at fast and 85 C (`negr`'s three-port at 2.44 GHz, sign-off run: 30.4 mS
+  against w (C1 + C2) with 1.04 pF and 1.14 pF), at the top of x/(1 + x^2), so more current or width
+  gains nothing.
+- The p-well resistance: from 150 Ohm to nothing would give about 5%, a matter of taps in the layout.
+- The bank: its floor no longer matters at the fast corner, where most units are on; a finer step than
+  7.2 MHz would leave the fast corner's code 28 too near the top code.
+- The coil is the specification's lumped Q of 12 and 6 nH stays (R15). The varactor is the kit's only
+  accumulation-mode MOS varactor, already at its widest and longest gate.
+
+## VB from the reference current, and filter capacitors Magic can draw
+
+In the first cut VB was the reference diode's VGS (0.63 V) through 196 kOhm and 24 pF, and the three
+filter capacitors were single cap_cmim instances of 80 um to 126 um a side, past the 30 um where Magic's
+generator stops. VB is now made from the reference current. A 1u/1u leg on the filtered tail gate NT
+(with a 0.31u replica of MSR under it, so its VGS is MREF's) carries 17 uA into an 8u/1u PMOS pair,
+which drives it into RG, rppd to VSS. RG's length is the one size that moves VB, about 9 mV per um, and
+44 um sets 0.40 V. The level then runs through 600 kOhm of rppd into 16 units of 30 um cap_cmim. CT, CB
+and CV are arrays of repeated 30 um units (15, 8 and 16), written by `xschem/gen_vco_tail.py`.
+
+`make vbnoise` gives VB = 0.402 V at tt and 25 C and 0.415 V at 85 C, with 1.55 and 1.65 nV/sqrt(Hz) on
+VB at 1 MHz, a -130.7 dBc/Hz line at 250 MHz/V against the -122 of the budget. The kit's rppd makes its
+thermal noise in `.noise`: a lone 0.5 um x 385 um rppd into 24 pF gave sqrt(4kTR) and sqrt(kT/C) to
+within 0.3% at 25 C and 85 C (a throw-away deck, not kept). In `.op` runs of the tail alone at the
+locked corners (also not kept) VB stays within 0.38 V to 0.42 V, because the leg current and rppd move
+opposite ways. The filter corners are 145 kHz on NT, 125 kHz on NB and 12 kHz on VB at tt, and at most
+178 kHz at fast.
+
+## Even-mode damping
+
+R_ct between VDD and the coil's centre tap carries no DC and sees the odd mode as a virtual ground. Its
+value was swept with `negr` at slow and -20 C on copies of the coil model (rppd 0.7 um long, width
+varied; resistances from `.op`):
+
+| Width | R_ct | Even-mode ratio |
+|---|---|---|
+| 12 um | 21.0 Ohm | 0.67 |
+| 8 um | 31.5 Ohm | 0.64 |
+| 5 um | 50.3 Ohm | 0.71 |
+| 3 um | 83.8 Ohm | 1.03 |
+
+A larger R_ct damps less, as the coil's even-mode loss peaks where its series resistance equals w L_e,
+so R_ct is 31.5 Ohm. With it the even-mode susceptance has no zero between 0.5 and 15 GHz at any corner,
+so there is no even-mode resonance, and the row takes the largest conductance ratio in that band, found
+at its top edge: 0.67 at worst (fast, -20 C, sign-off run).
+
+## Gate bias of the varactor
+
+The varactor's gates are AC-coupled, so each gate's bias resistor puts its thermal noise on one side's
+varicap with half the Kvco. Two gates give L(1 MHz) = 20 log10(Kvco v_g / (2 x 1 MHz)), with
+v_g = sqrt(4kT/R) / (2 pi 1 MHz C_g). The gates hold 4.55 pF each (4.05 pF of coupling units and the
+varicaps), so the first cut's 206 kOhm would give -117.3 dBc/Hz at 250 MHz/V and 85 C, above the -119 of
+the budget line (hand calculation). Two 0.5 um x 70 um rhigh in series, about 410 kOhm at 25 C and
+360 kOhm at 85 C, give -119.8 dBc/Hz at 250 MHz/V and -124.0 at the 154 MHz/V peak that `tune` measures
+(fast, -20 C, 1.08 V). The bias carries no DC, so rhigh's flicker noise does not apply.
+
+## Corner crossings
+
+`make crossings` runs the bench that holds each block's rows (`negr` for the core, `vco` for the tail,
+`trim` for the bank, `tune` for the varactor, `drive` for the buffer) once at each crossing of the
+specification's ranges, at that corner's own temperature and supply, with `signoff sim` on
+`benches/records.toml`. The `trim` bench there trims at the crossing itself, and `tune` trims at 1.2 V and
+25 C as it always does.
+
+| Crossing | Start-up ratio | Even mode | t90 (ns) | Trim code, error (MHz) | Tuning low, high (MHz) | Drive (mVpp) |
+|---|---|---|---|---|---|---|
+| slow and cold at high supply (ss, 1.32 V, -20 C, wcs) | 2.69 | 0.67 | 12.5 | 8, 3.4 | 2390.9, 2501.1 | 1396 |
+| fast and hot at low supply (ff, 1.08 V, 85 C, bcs) | 2.10 | 0.54 | 14.1 | 28, 2.3 | 2382.5, 2494.2 | 1197 |
+| slow transistors, fast passives (ss, 1.08 V, -20 C, bcs) | 2.30 | 0.65 | 12.7 | 31, 1.4 | 2389.2, 2491.8 | 1302 |
+| fast transistors, slow passives (ff, 1.32 V, 85 C, wcs) | 2.43 | 0.55 | 14.3 | 5, 1.9 | 2383.2, 2503.5 | 1320 |
+
+Every row holds at every crossing. Two cases are thin. Fast and hot at 1.08 V gives the least start-up
+ratio met anywhere, 2.10, because the core's gm falls with the supply there. Slow transistors with fast
+passives trim to code 31, the top code, so the bank's range just covers that crossing; the finer step
+of `lsb_budget` is what spends that margin.
+
+The first pass of these runs found a fault in the `vco` bench: at two crossings it stopped with "fewer
+than 4 samples in a cycle", because the settling measurement counted the round-off on the idle tank
+before the kick as cycles. The bench now measures from the end of the kick, and the `vco` figures in the
+table come from the rerun.
+
+## Settling to 2 us
+
+`make settle` runs the `vco` start-up run at slow (-20 C, 1.08 V) out to 2 us. The tank's swing over
+the last 40 ns before 300 ns is 3105 mVpp, and over the last 40 ns before 2 us 3122 mVpp, 0.55% more
+(the outputs 1378 and 1382 mVpp), so the 300 ns run's final amplitude is final within the 3% asked, and
+t90 is 13.7 ns against either reference. Before the benches stopped using uic, the same run showed 5.7%
+(see the seed section).
+
+## Device voltages
+
+`make stress` runs the `vco` start-up transient (code 16, 0.6 V) at fast (85 C, 1.32 V) and at slow
+(-20 C, 1.08 V) with the devices' terminals saved, and takes the largest magnitudes from the enable edge
+on, while the macro runs. The limits are
+from the process specification ("SG13G2 Process Specification", Rev. 1.2, Section 2.1): VGS at most
+1.65 V at 125 C for the 1.2 V NMOS, and BVDSS at least 2.0 V. It has no table of operating voltages
+beyond these lines. The varicap is a thick-oxide device, whose section (2.11) gives no limit of its own;
+the thick-oxide NMOS allows 3.3 V (Section 2.4).
+
+| Device | Vgs fast | Vgd fast | Vds fast | Vgs slow | Vgd slow | Vds slow |
+|---|---|---|---|---|---|---|
+| core M1 | 0.72 | 0.67 | 0.72 | 0.86 | 0.80 | 0.80 |
+| buffer follower MF1 | 0.89 | 0.67 | 0.90 | 1.02 | 0.80 | 0.94 |
+| buffer leg MB1 | 0.56 | 0.58 | 1.13 | 0.65 | 0.54 | 0.89 |
+| bank switch on (B4) | 1.35 | 1.35 | 0.02 | 1.12 | 1.12 | 0.02 |
+| bank switch off (B3) | 0.39 | 0.39 | 0.75 | 0.51 | 0.51 | 0.98 |
+
+Volts, magnitudes. The largest gate voltage is the on switch's, its gate at VDD over a node held near
+VSS by its bias resistors, 1.35 V against 1.65 V. The largest drain-source voltage is the buffer leg's,
+1.13 V against 2.0 V. The varicap's gate to well reaches 0.84 V at fast and 0.98 V at slow.
+
+The box junction (p-well against the NWell at VDD) stays reverse-biased throughout, by 12 mV (fast) and
+10 mV (slow) at the top of the source's swing. The p-well runs up to 74 mV (fast) and 78 mV (slow) above
+the source it is tapped to in each cycle, through the 150 Ohm estimate, far from turning its junction on.
