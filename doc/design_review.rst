@@ -73,9 +73,10 @@ how far the design on the schematic goes today. Its figures come from the last
      - The 1 mV seed decays for tens of ns before the core has gain, and an ``.ic`` without uic invents
        0.2 mA of coil current.
      - serious
-     - R4, and a seed written from the EN-low operating point with uic
-     - ``vco`` prints seed_mv at EN + 2 ns
-     - built
+     - R4, and a 1 mV differential charge kick onto the EN-low operating point, with no uic (under
+       uic the kit's OSDI devices pull the bias filters down, design notes) and no coil current
+     - ``vco`` prints kick_mv and seed_mv at EN + 2 ns; ``make settle``
+     - built; kick_mv 1.000 at every corner, and the 300 ns amplitude within 0.55% of the 2 us one
    * - R9
      - VTUNE through 10 kOhm at 350 MHz/V gives -110 dBc/Hz at 1 MHz alone, and the varactor gate bias
        resistors add the same kind of term.
