@@ -169,7 +169,8 @@ four sides and measure the resistance.
 
 The tank was rebalanced step by step on copies of the netlists, judging the span at tt with the
 transient at code 16 and the start-up ratio at the worst point `negr` finds (fast, 85 C, the corner's
-trimmed code, the low end of the tuning range). The last row is the design, from the sign-off run.
+trimmed code, the low end of the tuning range). The last row is the design, whose worst ratio comes
+from the sign-off run.
 
 | Step | Change | f(0.6 V) at code 16 | Span at tt | Worst ratio |
 |---|---|---|---|---|
