@@ -107,7 +107,7 @@ make stress    # the largest device voltages in the start-up run at fast (85 C, 
 
 `make` alone netlists the five schematics into `build/`. `bash .ci/run` installs what the build uses and
 runs `make test`. Its last run, on a clean clone with an empty HOME and eight cores of the build machine,
-printed `CI wall time: 921 s`; the `spec` step of `signoff run` took 879 s of it, and the run ended in
+printed `CI wall time: 874 s`; the `spec` step of `signoff run` took 846 s of it, and the run ended in
 SIGNOFF OPEN with the items of `signoff/pending` open. No two-core run was made of this version. The
 first cut took 2391 s on two cores, when its whole sign-off run took 580 s on eight, so this version should
 take about an hour there.
