@@ -4,6 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := vco_core vco_tail vco_bank vco_varactor vco_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := vco_core vco_bank vco_varactor
 CONFIG := signoff/tacit-tank.toml
 RECORDS := benches/records.toml
 # crossings of the specification's ranges (benches/records.toml): temperature and supply of each
@@ -17,7 +19,7 @@ SHARES_CORNERS := tt fast
 SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
-.PHONY: all netlists run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
+.PHONY: all netlists layout run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
 	settle stress test signoff clean
 
 all: netlists
@@ -34,6 +36,16 @@ xschem/vco_bank.sch: xschem/gen_vco_bank.py xschem/schematic.py
 
 xschem/vco_tail.sch: xschem/gen_vco_tail.py xschem/schematic.py
 	cd xschem && $(PYTHON) gen_vco_tail.py > vco_tail.sch
+
+# drawn cells: each script runs in a fresh folder of its own, since Magic reuses any .mag it finds
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/kit.tcl layout/pcell.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { echo "layout of $* wrote no GDS, see build/layout/$*/magic.log"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # whole VCO at the typical corner
 run: netlists
