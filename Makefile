@@ -19,7 +19,7 @@ SHARES_CORNERS := tt fast
 SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
-.PHONY: all netlists layout run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
+.PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
 	settle stress test signoff clean
 
 all: netlists
@@ -46,6 +46,19 @@ build/layout/%.gds: layout/%.tcl layout/kit.tcl layout/pcell.py
 		|| { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "layout of $* wrote no GDS, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# the project's own LU.b and wide-metal scripts on every drawn cell; any marker fails
+rules: $(LAYOUTS:%=build/layout/%.gds)
+	@status=0; \
+	$(PYTHON) rules/lu_b.py $^ || status=1; \
+	$(PYTHON) rules/wide_metal.py $^ || status=1; \
+	exit $$status
+
+# pictures of the drawn cells for the README and the datasheet (committed)
+png: $(LAYOUTS:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/png.py
+	$(PYTHON) layout/png.py $< $@
 
 # whole VCO at the typical corner
 run: netlists

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Wide-metal spacing: the space beside a wide line over a long common run."""
+
+import sys
+
+import klayout.db as db
+
+from layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, Flat, report
+
+# layer, name, width above which a line is wide (um), run above which the rule applies (um), space (um)
+RULES = [
+    (METAL1, "M1.e", 0.30, 1.0, 0.22),
+    (METAL1, "M1.f", 10.0, 10.0, 0.60),
+]
+for number, layer in enumerate((METAL2, METAL3, METAL4, METAL5), start=2):
+    RULES += [(layer, f"M{number}.e", 0.39, 1.0, 0.24), (layer, f"M{number}.f", 10.0, 10.0, 0.60)]
+RULES += [(TOPMETAL2, "TM2.bR", 5.0, 50.0, 5.0)]
+
+
+def markers(gds, layer, width, run, space):
+    metal = gds.region(layer)
+    if metal.is_empty():
+        return []
+
+    # Keep the parts wider than the limit: a line of exactly that width vanishes when shrunk by half of it
+    half = gds.um(width / 2)
+    wide = metal.sized(-half).sized(half) & metal
+    if wide.is_empty():
+        return []
+
+    pairs = metal.separation_check(wide, gds.um(space), False, db.Metrics.Euclidian, None, gds.um(run) + 1, None)
+    return list(pairs.each())
+
+
+def main(paths):
+    if not paths:
+        raise SystemExit("usage: wide_metal.py GDS...")
+    total = 0
+    for path in paths:
+        gds = Flat(path)
+        count = 0
+        for layer, name, width, run, space in RULES:
+            found = markers(gds, layer, width, run, space)
+            for pair in found:
+                print(f"  {name} space under {space:g} um beside a line wider than {width:g} um: "
+                      f"{pair.bbox().to_dtype(gds.layout.dbu)}")
+            count += len(found)
+        report("wide-metal", path, gds.top.name, count)
+        total += count
+    return 1 if total else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
