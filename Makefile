@@ -5,8 +5,12 @@ CELLS := vco_core vco_tail vco_bank vco_varactor vco_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := vco_core vco_bank vco_varactor
+LAYOUTS := vco_core
 CONFIG := signoff/tacit-tank.toml
+# each drawn cell alone; the core once more without its isolboxes, for LVS
+DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml
+# the project's own extracted netlists, for the devices Magic does not extract
+EXTRACTED := build/vco_core_extracted.spice
 RECORDS := benches/records.toml
 # crossings of the specification's ranges (benches/records.toml): temperature and supply of each
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -46,6 +50,16 @@ build/layout/%.gds: layout/%.tcl layout/kit.tcl layout/pcell.py
 		|| { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "layout of $* wrote no GDS, see build/layout/$*/magic.log"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# the core without its isolboxes, for Magic's LVS, which draws no box device
+build/vco_core_nobox.spice: build/vco_core.spice
+	sed -e '/ isolbox /d' $< > $@
+
+# the core's extracted netlist, with the schematic's isolboxes (checked against the drawn size) put back
+build/vco_core_extracted.spice: build/layout/vco_core.gds build/vco_core.spice build/vco_core_nobox.spice \
+		layout/core_extracted.py layout/vco_core.tcl
+	signoff extract signoff/vco_core_nobox.toml
+	$(PYTHON) layout/core_extracted.py build/extracted/vco_core.spice build/vco_core.spice $@
 
 # the project's own LU.b and wide-metal scripts on every drawn cell; any marker fails
 rules: $(LAYOUTS:%=build/layout/%.gds)
@@ -107,11 +121,11 @@ settle: $(NETLISTS)
 stress: $(NETLISTS)
 	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
 
-test: netlists
+test: netlists layout $(EXTRACTED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	$(MAKE) rules
+	@status=0; for config in $(DRAWN_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

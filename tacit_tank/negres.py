@@ -98,7 +98,8 @@ def half_devices(netlist_text):
         if "SP" in nodes and set(nodes) <= {"SP", "VSS"}:
             side, mapping = feedback, {"VSS": "0", "SP": "SF"}
         else:
-            side, mapping = transistor, {"VDD": "DD", "VSS": "BB", "TP": "TP", "SP": "ST"}
+            # an extracted core couples a little to the other half: taken to AC ground here
+            side, mapping = transistor, {"VDD": "DD", "VSS": "BB", "TP": "TP", "SP": "ST", "TN": "0", "SN": "0"}
         mapping.update({node: node + "_HALF" for node in inner})
         renamed = [tokens[0] + "_HALF"]
         for position, token in enumerate(tokens[1:]):

@@ -27,26 +27,26 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=PW1B}
 T {M1 in two halves of 80u/0.13u, 8 fingers of 10u each: 160u give gm near w (C1 + C2)} 0 -90 0 0 0.2 0.2 {}
 T {at the fast corner and 85 C (x about 0.95), the top of the series-feedback conductance} 0 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 0 250 0 0 {name=B1A model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 0 250 0 0 {name=B1A model=isolbox l=8.68u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l9 sig_type=std_logic lab=PW1A}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 200 250 0 0 {name=B1B model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 200 250 0 0 {name=B1B model=isolbox l=8.68u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l12 sig_type=std_logic lab=PW1B}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 310 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {one isolbox a half, 8.68u x 14.77u outside: the device with its guard ring, 0.59u to the} 0 330 0 0 0.2 0.2 {}
+T {one isolbox a half, as drawn: 8.68u along x (l) by 14.96u along y (w) outside, the device with its guard ring 0.59u to the} 0 330 0 0 0.2 0.2 {}
 T {NWell, 1.05u of NWell. Bulk at the source, so no body effect loads the feedback node} 0 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/ptap1.sym} 0 450 0 0 {name=T1A model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 0 450 0 0 {name=T1A model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l15 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 0 480 0 0 {name=l16 sig_type=std_logic lab=PW1A}
-C {sg13g2_pr/ptap1.sym} 200 450 0 0 {name=T1B model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 200 450 0 0 {name=T1B model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l17 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 200 480 0 0 {name=l18 sig_type=std_logic lab=PW1B}
-T {ptap1 as the estimated p-well resistance from the box junction to its ring tap, 150 Ohm} 0 500 0 0 0.2 0.2 {}
-T {a box (about 3.5 kOhm/sq under the device, strip tapped on four sides), until the layout measures it} 0 515 0 0 0.2 0.2 {}
+T {ptap1 as the p-well resistance from the box junction to its taps, 200 Ohm a box: the kit's RF-mode} 0 500 0 0 0.2 0.2 {}
+T {well resistance of sg13_lv_nmos, rwello = 0.002 ng/w, at ng=8 and w=80u, for a guard ring on four sides as drawn} 0 515 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2A l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
@@ -62,19 +62,19 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l24 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l25 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l26 sig_type=std_logic lab=PW2B}
 T {same as M1; the four boxes are drawn ABBA about the tank axis} 600 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 250 0 0 {name=B2A model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 600 250 0 0 {name=B2A model=isolbox l=8.68u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 600 190 0 0 {name=l27 sig_type=std_logic lab=PW2A}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 310 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 800 250 0 0 {name=B2B model=isolbox l=14.77u w=8.68u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 250 0 0 {name=B2B model=isolbox l=8.68u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 sig_type=std_logic lab=PW2B}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 310 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/ptap1.sym} 600 450 0 0 {name=T2A model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 600 450 0 0 {name=T2A model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 600 420 0 0 {name=l33 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l34 sig_type=std_logic lab=PW2A}
-C {sg13g2_pr/ptap1.sym} 800 450 0 0 {name=T2B model=ptap1 R=150 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 800 450 0 0 {name=T2B model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l35 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l36 sig_type=std_logic lab=PW2B}
@@ -129,16 +129,3 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 1400 790 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1400 850 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {decoupling, 8 units of 30u square, 10.8 pF: drains return here, not through the supply line} 1100 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=CWTP model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} 0 1070 0 0 {name=l61 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 0 1130 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 1100 0 0 {name=CWTN model=cparasitic C=25f spiceprefix=X}
-C {devices/lab_pin.sym} 200 1070 0 0 {name=l63 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 200 1130 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1100 0 0 {name=CWSP model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l65 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 400 1130 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 1100 0 0 {name=CWSN model=cparasitic C=15f spiceprefix=X}
-C {devices/lab_pin.sym} 600 1070 0 0 {name=l67 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 600 1130 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {wire loads: tank rails 25 fF, source rails to the tail 15 fF} 0 1160 0 0 0.2 0.2 {}
