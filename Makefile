@@ -5,12 +5,12 @@ CELLS := vco_core vco_tail vco_bank vco_varactor vco_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := vco_core
+LAYOUTS := vco_core vco_varactor
 CONFIG := signoff/tacit-tank.toml
 # each drawn cell alone; the core once more without its isolboxes, for LVS
-DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml
+DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_varactor.toml
 # the project's own extracted netlists, for the devices Magic does not extract
-EXTRACTED := build/vco_core_extracted.spice
+EXTRACTED := build/vco_core_extracted.spice build/vco_varactor_extracted.spice
 RECORDS := benches/records.toml
 # crossings of the specification's ranges (benches/records.toml): temperature and supply of each
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -60,6 +60,18 @@ build/vco_core_extracted.spice: build/layout/vco_core.gds build/vco_core.spice b
 		layout/core_extracted.py layout/vco_core.tcl
 	signoff extract signoff/vco_core_nobox.toml
 	$(PYTHON) layout/core_extracted.py build/extracted/vco_core.spice build/vco_core.spice $@
+
+# vco_varactor for signoff: Magic's wiring capacitance, from the flattened cell as signoff extracts it,
+# with the two svaricaps that Magic cannot extract put back
+build/vco_varactor_extracted.spice: build/layout/vco_varactor.gds build/vco_varactor.spice \
+		layout/vco_varactor_wiring.tcl layout/vco_varactor_netlist.py
+	rm -rf build/wiring/vco_varactor && mkdir -p build/wiring/vco_varactor
+	$(PYTHON) layout/vco_varactor_netlist.py split $< build/wiring/vco_varactor/vco_varactor_flat.gds \
+		build/wiring/vco_varactor/varicap.gds
+	cd build/wiring/vco_varactor && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../layout/vco_varactor_wiring.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/vco_varactor_netlist.py merge build/wiring/vco_varactor/vco_varactor_full.spice \
+		build/wiring/vco_varactor/varicap_alone.spice build/vco_varactor.spice $@
 
 # the project's own LU.b and wide-metal scripts on every drawn cell; any marker fails
 rules: $(LAYOUTS:%=build/layout/%.gds)

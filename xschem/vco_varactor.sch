@@ -72,16 +72,3 @@ C {devices/lab_pin.sym} 500 420 0 0 {name=l27 sig_type=std_logic lab=RNM}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l28 sig_type=std_logic lab=VB}
 T {2 x rhigh 0.5u x 70u in series, about 410 kOhm a gate: with the 4.5 pF on each gate its noise} 0 510 0 0 0.2 0.2 {}
 T {term stays near -120 dBc/Hz at 1 MHz for a peak Kvco of 250 MHz/V at 85 C. No DC flows} 0 525 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l29 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 700 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 150 670 0 0 {name=l31 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 150 730 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 700 0 0 {name=CWRP model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 300 670 0 0 {name=l33 sig_type=std_logic lab=RPM}
-C {devices/lab_pin.sym} 300 730 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 450 700 0 0 {name=CWRN model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 450 670 0 0 {name=l35 sig_type=std_logic lab=RNM}
-C {devices/lab_pin.sym} 450 730 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 0 760 0 0 0.2 0.2 {}
