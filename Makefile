@@ -5,10 +5,10 @@ CELLS := vco_core vco_tail vco_bank vco_varactor vco_buffer
 NETLISTS := $(CELLS:%=build/%.spice)
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := vco_core vco_varactor
+LAYOUTS := vco_core vco_bank vco_varactor
 CONFIG := signoff/tacit-tank.toml
 # each drawn cell alone; the core once more without its isolboxes, for LVS
-DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_varactor.toml
+DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_bank.toml signoff/vco_varactor.toml
 # the project's own extracted netlists, for the devices Magic does not extract
 EXTRACTED := build/vco_core_extracted.spice build/vco_varactor_extracted.spice
 RECORDS := benches/records.toml

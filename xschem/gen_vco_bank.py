@@ -8,8 +8,6 @@ SWITCH_W = 5.0           # um, one finger
 SWITCH_L = 0.13
 BIAS_W = 0.5
 BIAS_L = 70.0            # rhigh, about 210 kOhm
-BIT_LOAD = {4: "20f", 3: "15f", 2: "12f", 1: "10f", 0: "10f"}
-RAIL_LOAD = "15f"
 
 PITCH_X = 260
 ROW_Y = 700
@@ -28,14 +26,6 @@ def unit(sheet, x, y, bit, index):
 def main():
     sheet = Sheet("gen_vco_bank.py", "5-bit switched MIM bank, one unit per LSB, 31 units",
                   ["VDD", "VSS", "TP", "TN", "B4", "B3", "B2", "B1", "B0"])
-
-    # wire loads
-    sheet.cpara(-100, -300, "CWTP", "TP", RAIL_LOAD)
-    sheet.cpara(0, -300, "CWTN", "TN", RAIL_LOAD)
-    for column, bit in enumerate(sorted(BIT_LOAD, reverse=True)):
-        sheet.cpara(100 + 100 * column, -300, f"CWB{bit}", f"B{bit}", BIT_LOAD[bit])
-    sheet.note(-100, -240, "estimated wire loads: rails run past all 31 units, "
-                           "bit lines by their unit count")
 
     # units, one row per bit
     for row, bit in enumerate(range(4, -1, -1)):
