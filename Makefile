@@ -10,7 +10,7 @@ CONFIG := signoff/tacit-tank.toml
 # each drawn cell alone; the core once more without its isolboxes, for LVS
 DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_bank.toml signoff/vco_varactor.toml
 # the project's own extracted netlists, for the devices Magic does not extract
-EXTRACTED := build/vco_core_extracted.spice build/vco_varactor_extracted.spice
+EXTRACTED := build/vco_core_extracted.spice build/vco_varactor_extracted.spice build/vco_core_nobox_negr.sp
 RECORDS := benches/records.toml
 # crossings of the specification's ranges (benches/records.toml): temperature and supply of each
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -56,6 +56,10 @@ build/vco_core_nobox.spice: build/vco_core.spice
 	sed -e '/ isolbox /d' $< > $@
 
 # the core's extracted netlist, with the schematic's isolboxes (checked against the drawn size) put back
+# the core's start-up bench for vco_core_nobox, with the boxes that its netlist leaves out
+build/vco_core_nobox_negr.sp: benches/vco_core_negr.sp build/vco_core.spice layout/core_extracted.py layout/vco_core.tcl
+	$(PYTHON) layout/core_extracted.py --bench $< build/vco_core.spice $@
+
 build/vco_core_extracted.spice: build/layout/vco_core.gds build/vco_core.spice build/vco_core_nobox.spice \
 		layout/core_extracted.py layout/vco_core.tcl
 	signoff extract signoff/vco_core_nobox.toml

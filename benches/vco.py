@@ -83,8 +83,9 @@ def main():
     figure("kick_mv", kick_step(time, tank) * 1e3)
     figure("seed_mv", seed * 1e3)
     figure("t90_ns", settling_time(time[kicked], tank[kicked], edge) * 1e9)
-    figure("swing_mvpp", swing(time, out, steady) * 1e3)
-    figure("f_mhz", frequency(time, out, steady) / 1e6, 6)
+    # the output's swing over the tank's cycles, so an output that has lost its swing reads as small
+    figure("swing_mvpp", swing(time, out, steady, reference=tank) * 1e3)
+    figure("f_mhz", frequency(time, tank, steady) / 1e6, 6)
 
     # average supply power over the settled part
     keep = time >= steady

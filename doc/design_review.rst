@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations and no simulation. Each row gives the failing case found, its severity, the fix taken
 into the design and the bench or row that shows it. S1 and S2 come from a second reading of the first
-cut, and R12 to R22 from a third, after the first cut missed the tuning rows. The state column says
-how far the design on the schematic goes today. Its figures come from the last
-``signoff run signoff/tacit-tank.toml`` on the schematic unless the row names another run.
+cut, R12 to R22 from a third, after the first cut missed the tuning rows, and R23 to R27 from a
+fourth, of the plan to draw the core, the bank and the varactor. The state column says how far the
+design goes today. Its figures come from the last ``signoff run signoff/tacit-tank.toml``, on the
+extracted core, bank and varactor, unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -25,15 +26,15 @@ how far the design on the schematic goes today. Its figures come from the last
      - serious
      - 6 nH coil, loaded Q at least 10.5, gm near w (C1+C2), sizing from the exact expression
      - ``negr`` analysis beside ``.ac``; rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the schematic (worst 2.14, fast, 85 C; x 0.91 there); loaded Q 12.8 at tt
-       (``make shares``)
+     - met at every corner on the extracted cells (worst 2.05, fast, 85 C); loaded Q 12.8 at tt on the
+       schematic (``make shares``)
    * - R2
      - Each half is a grounded Colpitts, so the even mode (a quarter of the odd-mode L) resonates near
        6 GHz with a ratio of about 1.6, and the enable edge kicks it.
      - serious
      - R_ct from VDD to the coil's centre tap (no DC flows in it)
      - ``negr`` even-mode ``.ac``; row even_mode
-     - met at every corner on the schematic (worst 0.67)
+     - met at every corner on the extracted cells (worst 0.53, fast, -20 C)
    * - R3
      - "Q = 12 per half" gave 1.57 ohm per half and a differential Q of 19.
      - serious
@@ -47,28 +48,29 @@ how far the design on the schematic goes today. Its figures come from the last
      - Reference and filter stay biased while EN is low, EN switches series devices in the legs, filter
        corner at most 300 kHz
      - row startup_time
-     - met at every corner on the schematic (worst t90 15.5 ns)
+     - met at every corner on the extracted cells (worst t90 15.9 ns, slow, 85 C)
    * - R5
      - The divider's parallel capacitance grows as the swing limits Gm, so f falls up to 5% from the
        small-signal value.
      - serious
      - Code 16 centred on the transient frequency, model takes the divider at steady-state Gm
      - row model_agreement, ``negr`` prints large_signal_shift_pct
-     - code 16 centred at tt (2440.7 MHz, shift 4.8%); model not built
+     - code 16 at 2436.0 MHz at tt on the extracted cells (shift 4.8%, ``negr``); model not built
    * - R6
      - cap_cmim moves 10% each way, so a 6 to 9 MHz LSB misses the fast corner by 12 to 33 MHz.
      - serious
      - LSB 8 to 10 MHz at tt, cap_cmim at most 75% of the tank, closer of the last two codes, re-
        centring after extraction
      - row trim, at every process corner
-     - met at every corner on the schematic (codes 7, 17 and 28, error at most 3.8 MHz); the LSB is 7.2
-       MHz, taken finer by R20 and listed as a budget miss
+     - met at every corner on the extracted cells (codes 8, 16 and 26, error at most 1.6 MHz); the LSB
+       is 7.8 MHz, taken finer by R20 and listed as a budget miss
    * - R7
      - 70 MHz of reach above 0.6 V leaves a drifted die 1.5 MHz short of 2484 MHz.
      - serious
      - Reach from the trimmed point as in R20
      - rows tuning_low, tuning_high
-     - met at every corner on the schematic with 6.2 MHz to spare at the upper end and 9.1 MHz at the lower
+     - met at every corner on the extracted cells with 6.2 MHz to spare at the upper end and 9.6 MHz at
+       the lower
    * - R8
      - The 1 mV seed decays for tens of ns before the core has gain, and an ``.ic`` without uic invents
        0.2 mA of coil current.
@@ -84,7 +86,7 @@ how far the design on the schematic goes today. Its figures come from the last
      - VTUNE through 1 kOhm, Kvco at most 300 MHz/V, gate bias resistors budgeted, tuning term in the
        model
      - row noise
-     - noise bench not built; peak Kvco 154 MHz/V (``tune``)
+     - noise bench not built; peak Kvco 155 MHz/V (``tune``)
    * - R10
      - Varactor gates at VSS tune on the depletion tail, with 38% of the range above the midpoint.
      - serious
@@ -105,7 +107,7 @@ how far the design on the schematic goes today. Its figures come from the last
        transient f at code 16) and prints the least ratio over both codes around 2440 MHz at VTUNE 0.2,
        0.6 and 1.0 V
      - rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the schematic; 2.14 at worst against the 2.3 budget, listed
+     - met at every corner on the extracted cells; 2.05 at worst against the 2.3 budget, listed
    * - S2
      - Noise on VB reaches both varactor gates together and so acts with the full Kvco, like VTUNE
        noise, but the phase-noise model counted only VTUNE's source and the gate resistors.
@@ -121,8 +123,8 @@ how far the design on the schematic goes today. Its figures come from the last
      - serious
      - M1, M2 in isolboxes with the bulk at the source, two boxes a device
      - rows startup_ratio, startup_ratio_mismatch; ``negr`` analysis against ``.ac``
-     - built; worst ratio 2.14 with the larger varactor, analysis within 0.27%. Magic's extraction of
-       the box is checked when the core is drawn
+     - built and drawn; worst ratio 2.05 on the extracted cells, analysis within 0.53%. Magic extracts
+       no box, so the core's own netlist puts them back (R19)
    * - R13
      - A varactor at 18% of the side spans about 50 MHz, and gates near 0.6 V are not the steepest
        bias.
@@ -134,9 +136,9 @@ how far the design on the schematic goes today. Its figures come from the last
    * - R14
      - A bank unit Q of 80 keeps 7.8 fF off a unit, 426 fF at code 16, and buys back little loss.
      - serious
-     - 5 um switches, 2.95 um units, 70 um rhigh bias
-     - ``make bank``; ``make shares``
-     - met: 175.6 fF at code 0 (12.5% of the side), 309.1 fF and Q 68 at code 16
+     - 5 um switches, 2.95 um units, pull-downs on the bit in place of the 70 um rhigh bias (R23)
+     - ``make bank``; ``make shares``; row bank_q16 of ``signoff/vco_bank.toml``
+     - met on the extracted bank: 169.3 fF at code 0, 315.1 fF and Q 103 at code 16 (tt)
    * - R15
      - A smaller coil (2 nH per side) made both ratio and span worse.
      - minor
@@ -148,7 +150,7 @@ how far the design on the schematic goes today. Its figures come from the last
      - serious
      - More even-mode damping, at most 0.8 at every corner
      - row even_mode
-     - met (worst 0.67, fast, -20 C)
+     - met (worst 0.53, fast, -20 C)
    * - R17
      - Kvco about doubles with the larger varactor, so the tuning-port, gate-bias and VB terms grow,
        and VB from an ideal source is not the IP.
@@ -163,17 +165,20 @@ how far the design on the schematic goes today. Its figures come from the last
      - serious
      - svaricaps of Nx at most 10 in parallel, every cap_cmim at most 30 um a side, larger ones as
        arrays
-     - the netlists (``make``); LVS of vco_varactor and vco_core when drawn
-     - built in every cell; the largest cap_cmim is 30 um square
+     - the netlists (``make``); LVS of vco_varactor, vco_bank and vco_core_nobox
+     - met: every drawn device at a size the kit allows, the largest cap_cmim 30 um square, and the
+       three drawn cells match their schematics
    * - R19
      - Magic extracts no isolbox, and the box junction with its p-well resistance costs 2 to 4% of the
        ratio, which capacitance-only extraction does not see.
      - serious
-     - isolbox instances at their drawn sizes (8.68 um x 14.77 um) with an estimated 150 Ohm p-well
-       resistance (ptap1) in each; the kit's KLayout box read into Magic; taps on four sides
-     - row startup_ratio with the p-well resistance in the core; the core's LVS stays open as 'tool:'
-       when drawn
-     - built on the schematic; 200 Ohm against 1 Ohm cost 7% on a copy (design notes). Layout not drawn
+     - isolbox instances at their drawn sizes (9.70 um x 14.96 um) with the p-well resistance from
+       the kit's model for the rings as drawn (ptap1, 100 Ohm a box); the kit's KLayout box read into
+       Magic; taps on four sides
+     - row startup_ratio and row core_ratio of ``signoff/vco_core.toml`` on the core's own extracted
+       netlist with the boxes; the core's LVS open as 'tool:', ``vco_core_nobox`` stands in
+     - drawn; DRC clean and Magic's LVS matched through ``vco_core_nobox``; the boxed LVS open as
+       'tool:'
    * - R20
      - A reach of 50 MHz each way is less than its own terms: 44 MHz plus a 4.5 MHz residual plus 7 MHz
        of drift.
@@ -181,18 +186,58 @@ how far the design on the schematic goes today. Its figures come from the last
      - Reach at least 55.5 MHz up and 51.5 MHz down at every corner; VB places the window; finer LSB as
        an option
      - rows tuning_low, tuning_high; ``tune`` prints reach_up_mhz and reach_down_mhz
-     - rows met with 6.2 MHz to spare; the reach budget is missed (55.3 up, 50.2 down at slow, 85 C,
-       1.32 V) and listed; the rows hold because the drift is 3 MHz and the residual 3.8 MHz
+     - rows met with 6.2 MHz to spare; the reach budget is missed (52.8 up, 49.0 down at slow, 85 C,
+       1.32 V) and listed; the rows hold because the drift is 6.3 MHz and the residual 1.6 MHz
    * - R21
      - Raising R_ct above w L_e makes the even mode worse, since the coil's even-mode loss falls.
      - serious
      - R_ct sized from the even-mode ``.ac`` at slow, -20 C: 31.5 Ohm
      - row even_mode; the sweep in the design notes
-     - met (worst 0.67)
+     - met (worst 0.53)
    * - R22
      - Tuning noise terms taken at 220 MHz/V and 25 C understate them at the peak Kvco and 85 C.
      - minor
      - Terms at the peak Kvco and 85 C, peak Kvco at most 250 MHz/V, gate-bias resistance doubled
      - row noise; ``tune`` prints kvco_peak_mhz_per_v
-     - peak Kvco 154 MHz/V; gate bias 410 kOhm (-119.8 dBc/Hz at 250 MHz/V, hand calculation); noise
+     - peak Kvco 155 MHz/V; gate bias 410 kOhm (-119.8 dBc/Hz at 250 MHz/V, hand calculation); noise
        bench not built
+   * - R23
+     - The bank's bias resistor is drawn as one straight rhigh body, which the kit models as one segment
+       with half its capacitance at each end. The design notes read an off-unit Q of 88 with one segment
+       and 28 with three.
+     - serious
+     - Pull-downs of 0.3u/0.5u on both inner nodes, gated by the unit's bit, in place of the resistors
+     - the bank's ``step`` bench on copies of the extracted bank with every rhigh in 1, 3 and 10 segments
+       (design notes); row bank_q16 of ``signoff/vco_bank.toml``
+     - the resistors gave Q 73, 45 and 36 at code 16 with 1, 3 and 10 segments; with pull-downs the
+       extracted bank gives 103 (tt), 80 (slow) and 108 (fast) against 50
+   * - R24
+     - Each tank line couples to its own source node in the core's wiring. That capacitance sits across
+       C1 and moves the start-up ratio.
+     - minor
+     - Counted in the divider: C1 and C2 sized with the extracted core in place
+     - row core_ratio of ``signoff/vco_core.toml`` and ``vco_core_nobox``; row startup_ratio
+     - 14.6 fF (TP to SP) and 12.5 fF (TN to SN) extracted; core ratio 2.01 at worst (fast, 85 C)
+   * - R25
+     - Magic extracts no svaricap, so the varactor's LVS and its extracted netlist must go through the
+       project's own netlist.
+     - serious
+     - ``layout/vco_varactor_netlist.py``: Magic's wiring with the varicaps put back, matched against the
+       schematic
+     - LVS and pex of ``signoff run signoff/vco_varactor.toml``; row varactor_change
+     - met; a swap of the two gates would still match, so the placement script fixes their orientation
+   * - R26
+     - Extraction adds capacitance to every tank node, so code 16 falls below 2440 MHz before trimming.
+     - serious
+     - Code 16 within 0.5% of 2440 MHz at tt and 0.6 V on the extracted cells, re-centred without giving
+       up the start-up ratio
+     - ``vco`` at tt; rows trim, startup_ratio
+     - 2436.0 MHz (-0.16%) after three recorded designs (design notes)
+   * - R27
+     - The first drawing's boxes held one ring of eight fingers, 200 Ohm of p-well in the kit's model,
+       which cost 4% of the start-up ratio at fast and 85 C against 100 Ohm.
+     - serious
+     - Two rings of four fingers a box, 100 Ohm
+     - ``negr`` at fast on copies of the extracted core with the ptap1 value changed (design notes); rows
+       core_ratio, startup_ratio
+     - built; 2.05 at worst (fast, 85 C)

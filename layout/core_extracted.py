@@ -4,7 +4,10 @@ device), with the schematic's boxes and p-well taps put back. Magic puts every f
 since the guard ring ties the two, so we move each half's fingers onto its p-well node as in the schematic.
 The halves are alike, so which fingers go to A and which to B does not matter.
 
+The same box lines also go into the core's start-up bench for vco_core_nobox, whose netlist has none.
+
     core_extracted.py EXTRACTED SCHEMATIC OUT
+    core_extracted.py --bench DECK SCHEMATIC OUT
 """
 
 import re
@@ -75,5 +78,19 @@ def main(extracted, schematic, target):
     Path(target).write_text("\n".join(lines) + "\n")
 
 
+def bench(deck, schematic, target):
+    """The deck with the boxes and taps at its top level, on the core's source nodes."""
+    text = Path(deck).read_text()
+    wells = [" ".join("0" if net == "VSS" else net for net in line.split()) for line in schematic_wells(schematic)]
+    block = "\n".join(["* the isolboxes and p-well taps that the core's netlist leaves out, from the schematic",
+                        *wells, ""])
+    if "\n.control" not in text:
+        raise SystemExit(f"{deck}: no .control section")
+    Path(target).write_text(text.replace("\n.control", "\n" + block + "\n.control", 1))
+
+
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    if sys.argv[1:2] == ["--bench"]:
+        bench(*sys.argv[2:])
+    else:
+        main(*sys.argv[1:])

@@ -9,10 +9,9 @@ set center 16
 # y of every row, um, switch gate centre at 0
 set cp_y 5.525
 set cn_y -10.075
-set rp_y 3.2
-set rn_y -72.2
-set top_strap {73.3 73.7}
-set bottom_strap {-72.7 -72.3}
+set pull_x 4.8
+set pull_p_y 1.6
+set pull_n_y -0.9
 set island_y -7.35
 set tn_via_y -14.1
 
@@ -32,9 +31,9 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc put {cell instance x y} {
+proc put {cell instance x y {orient 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0
+    getcell $cell $orient child 0 0
     identify $instance
     select clear
 }
@@ -63,7 +62,7 @@ proc bit_at {offset} {
 }
 
 # devices
-kit_pcell rhigh rbias {w=0.5u l=70u b=0}
+set pull [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.5 nf 1 topc 0 viasrc 0 viadrn 0 viagate 0]
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 2.95 l 2.95]
 set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5 l 0.13 nf 1 topc 0 viasrc 0 viadrn 0 viagate 0]
 
@@ -72,7 +71,7 @@ tool box
 
 # one unit a column
 proc unit {column net} {
-    global pitch cap switch cp_y cn_y rp_y rn_y island_y tn_via_y
+    global pitch cap switch pull cp_y cn_y pull_x pull_p_y pull_n_y island_y tn_via_y
     set x0 [expr {$column * $pitch}]
     set xs [expr {$x0 + 2.0}]
     set xc [expr {$x0 + 2.3}]
@@ -82,8 +81,6 @@ proc unit {column net} {
     put $cap CP$tag $xc $cp_y
     put $cap CN$tag $xc $cn_y
     put $switch M$tag $xs 0
-    put rbias RP$tag $xr $rp_y
-    put rbias RN$tag $xr $rn_y
 
     # drain to RP and up to the CP bottom plate
     rect metal1 [expr {$xs - 0.385}] 2.5 [expr {$xs - 0.125}] 2.8
@@ -91,9 +88,13 @@ proc unit {column net} {
     stack [expr {$x0 + 3.2}] 2.95
     rect metal5 [expr {$x0 + 2.95}] 2.7 [expr {$x0 + 3.45}] [expr {$cp_y - 1.9}]
 
-    # source to RN and down to the CN top plate
-    rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xr + 0.5}] -1.7
+    # source down to the CN top plate
     set xn [expr {$xs + 0.3}]
+    if {$net eq "dummy"} {
+        rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xr + 0.5}] -1.7
+    } else {
+        rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xn + 0.2}] -1.7
+    }
     square metal1 $xn -1.9 0.2
     square metal2 $xn -1.9 0.225
     square via1 $xn -1.9 0.15
@@ -118,6 +119,29 @@ proc unit {column net} {
     rect metal1 [expr {$xs - 0.1}] [expr {$yg - 0.2}] [expr {$xs + 0.1}] -2.6
     rect metal1 [expr {$xs - 0.17}] [expr {$yg - 0.2}] [expr {$xs + 0.17}] [expr {$yg + 0.2}]
     square via1 $xs $yg 0.15
+
+    if {$net ne "dummy"} {
+        # pull-downs on the bit, gate pads facing each other so one Metal1 line joins them
+        set xp [expr {$x0 + $pull_x}]
+        put $pull PP$tag $xp $pull_p_y
+        put $pull PN$tag $xp $pull_n_y 180
+        rect metal1 [expr {$xp - 0.1}] $pull_n_y [expr {$xp + 0.1}] [expr {$pull_p_y - 0.195}]
+        rect metal1 [expr {$xp - 0.1}] [expr {$yg - 0.2}] [expr {$xp + 0.1}] $pull_n_y
+        rect metal1 [expr {$xp - 0.17}] [expr {$yg - 0.2}] [expr {$xp + 0.17}] [expr {$yg + 0.2}]
+        square via1 $xp $yg 0.15
+
+        # sources down to the VSS line
+        rect metal1 [expr {$xp - 0.77}] [expr {$yv - 0.2}] [expr {$xp - 0.47}] [expr {$pull_p_y + 0.175}]
+        rect metal1 [expr {$xp - 0.82}] [expr {$yv - 0.2}] [expr {$xp - 0.42}] [expr {$yv + 0.2}]
+        square via1 [expr {$xp - 0.62}] $yv 0.15
+
+        # drains up to SP and down to SN, which crosses in Metal2
+        rect metal1 [expr {$xp + 0.31}] [expr {$pull_p_y + 0.015}] [expr {$xp + 0.57}] 2.8
+        rect metal1 [expr {$xp + 0.31}] -1.9 [expr {$xp + 0.57}] [expr {$pull_n_y - 0.015}]
+        rect metal1 [expr {$xp + 0.3}] -2.1 [expr {$xp + 0.7}] -1.7
+        square via1 [expr {$xp + 0.5}] -1.9 0.15
+        rect metal2 [expr {$xn - 0.225}] -2.05 [expr {$xp + 0.7}] -1.75
+    }
 
     if {$net eq "dummy"} {
         # Every dummy device is shorted to VSS, so LVS drops it and it adds nothing to TP or TN.
@@ -161,12 +185,8 @@ foreach net $lines {
     set x2 [expr {$net eq "VSS" ? $end + 1.5 : $end}]
     rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
-rect metal1 -1.5 [lindex $top_strap 0] [expr {$end + 1.5}] [lindex $top_strap 1]
-rect metal1 -1.5 [lindex $bottom_strap 0] [expr {$end + 1.5}] [lindex $bottom_strap 1]
-foreach x [list -1.25 [expr {$end + 1.25}]] {
-    rect metal1 [expr {$x - 0.25}] [lindex $bottom_strap 0] [expr {$x + 0.25}] [lindex $top_strap 1]
-    square via1 $x [line_y VSS] 0.15
-}
+rect metal1 -1.5 [expr {[line_y VSS] - 0.2}] -1.0 1.0
+square via1 -1.25 [line_y VSS] 0.15
 
 # ports
 proc port_label {net layer x1 y1 x2 y2} {

@@ -2,11 +2,13 @@
 source [file join [file dirname [info script]] kit.tcl]
 
 # isolbox outer size, l along x and w along y (layout/core_extracted.py checks the schematic against these)
-set box_l 8.68
+set box_l 9.70
 set box_w 14.96
 set box_gap 2.40
 set nmos_w 10
-set nmos_nf 8
+set nmos_nf 4
+# two devices a box, side by side, their guard rings sharing the middle bar
+set nmos_step 3.06
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -82,19 +84,24 @@ foreach half $halves x0 $box_x source $source_spine drain $drain_spine {
     }
     set ox [expr {$x0 + 1.79}]
     set oy 1.79
-    box values ${ox}um ${oy}um ${ox}um ${oy}um
-    magic::gencell sg13g2::sg13_lv_nmos X$half w $nmos_w l 0.13 nf $nmos_nf guard 1 set_y_to_guard 0.32 m 1
+    foreach device {1 2} {
+        set dx [expr {$ox + ($device - 1) * $nmos_step}]
+        box values ${dx}um ${oy}um ${dx}um ${oy}um
+        magic::gencell sg13g2::sg13_lv_nmos X$half$device w $nmos_w l 0.13 nf $nmos_nf guard 1 set_y_to_guard 0.32 m 1
 
-    # gate bars, top and bottom, and the gate's way out at the top
-    rect metal1 [expr {$ox + 0.55}] [expr {$oy + 0.365}] [expr {$ox + 4.55}] [expr {$oy + 0.575}]
-    rect metal1 [expr {$ox + 0.55}] [expr {$oy + 10.805}] [expr {$ox + 4.55}] [expr {$oy + 11.015}]
-    rect metal2 [expr {$ox + 0.665}] [expr {$oy + 0.325}] [expr {$ox + 4.435}] [expr {$oy + 0.615}]
-    rect metal2 [expr {$ox + 0.665}] [expr {$oy + 10.765}] [expr {$ox + 4.435}] [expr {$oy + 11.055}]
-    lappend gate_x [expr {$ox + 2.55}]
+        # gate bars in Metal1 inside each ring, top and bottom
+        rect metal1 [expr {$dx + 0.55}] [expr {$oy + 0.365}] [expr {$dx + 2.51}] [expr {$oy + 0.575}]
+        rect metal1 [expr {$dx + 0.55}] [expr {$oy + 10.805}] [expr {$dx + 2.51}] [expr {$oy + 11.015}]
 
-    # outer source stripes to the guard ring, which taps the p-well
-    rect metal1 [expr {$ox + 0.08}] [expr {$oy + 0.76}] [expr {$ox + 0.38}] [expr {$oy + 10.62}]
-    rect metal1 [expr {$ox + 4.72}] [expr {$oy + 0.76}] [expr {$ox + 5.02}] [expr {$oy + 10.62}]
+        # outer source stripes to the guard ring, which taps the p-well
+        rect metal1 [expr {$dx + 0.08}] [expr {$oy + 0.76}] [expr {$dx + 0.38}] [expr {$oy + 10.62}]
+        rect metal1 [expr {$dx + 2.68}] [expr {$oy + 0.76}] [expr {$dx + 2.98}] [expr {$oy + 10.62}]
+    }
+    # Metal2 gate bars across both devices, over the shared ring bar, and the gate's way out at the top
+    set gate_end [expr {$ox + $nmos_step + 2.395}]
+    rect metal2 [expr {$ox + 0.665}] [expr {$oy + 0.325}] $gate_end [expr {$oy + 0.615}]
+    rect metal2 [expr {$ox + 0.665}] [expr {$oy + 10.765}] $gate_end [expr {$oy + 11.055}]
+    lappend gate_x [expr {$ox + $nmos_step}]
 
     # source and drain combs in Metal3, alternate straps
     set source_left [expr {[lindex $source 0] < $ox}]
@@ -102,27 +109,29 @@ foreach half $halves x0 $box_x source $source_spine drain $drain_spine {
         set y1 [expr {$oy + 0.9 + 1.2 * $strap}]
         set y2 [expr {$y1 + 0.8}]
         if {$strap % 2 == 0} {
-            set stripes {0 2 4 6 8}
+            set stripes {0 2 4}
             if {$source_left} {
-                rect metal3 [lindex $source 0] $y1 [expr {$ox + 5.0}] $y2
+                rect metal3 [lindex $source 0] $y1 [expr {$ox + $nmos_step + 2.96}] $y2
             } else {
                 rect metal3 [expr {$ox + 0.1}] $y1 [lindex $source 1] $y2
             }
         } else {
-            set stripes {1 3 5 7}
+            set stripes {1 3}
             if {$source_left} {
                 rect metal3 [expr {$ox + 0.1}] $y1 [lindex $drain 1] $y2
                 set ring_x [expr {$x0 + $box_l - 0.525}]
             } else {
-                rect metal3 [lindex $drain 0] $y1 [expr {$ox + 5.0}] $y2
+                rect metal3 [lindex $drain 0] $y1 [expr {$ox + $nmos_step + 2.96}] $y2
                 set ring_x [expr {$x0 + 0.525}]
             }
             # box ring to VDD under the drain strap
             stack $ring_x [expr {$y1 + 0.4}] 1 3
         }
-        foreach stripe $stripes {
-            set cx [expr {$ox + 0.51 + 0.51 * $stripe}]
-            rect via2 [expr {$cx - 0.1}] [expr {$y1 + 0.095}] [expr {$cx + 0.1}] [expr {$y2 - 0.095}]
+        foreach device {0 1} {
+            foreach stripe $stripes {
+                set cx [expr {$ox + $device * $nmos_step + 0.51 + 0.51 * $stripe}]
+                rect via2 [expr {$cx - 0.1}] [expr {$y1 + 0.095}] [expr {$cx + 0.1}] [expr {$y2 - 0.095}]
+            }
         }
     }
 }
@@ -164,8 +173,8 @@ stack [expr {-$spine_sp - 0.5}] 19.1 3 4
 stack [expr {$spine_sp + 0.5}] 19.1 3 4
 
 # C1 and C2 of both sides, mirrored about the axis
-set c1_size 24.58
-set c2_size 27.64
+set c1_size 23.70
+set c2_size 26.66
 set cap_y 21.0
 set c1_edge 1.0
 set c1_cell [expr {$c1_size + 1.2}]

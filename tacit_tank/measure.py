@@ -50,10 +50,17 @@ def frequency(time, value, start=None, min_cycles=20):
     return 1.0 / period(time, value, start, min_cycles)
 
 
-def cycle_swings(time, value):
-    """Peak-to-peak swing of each cycle between rising zero crossings, with the cycle's end time."""
+def cycle_swings(time, value, reference=None):
+    """Peak-to-peak swing of each cycle between rising zero crossings, with the cycle's end time.
+
+    The cycles are those of reference when one is given (the tank for a buffered output), else
+    those of the value itself.
+    """
     time, value = _checked(time, value)
-    edges = rising_crossings(time, value, level=0.0)
+    if reference is None:
+        reference = value
+    time, reference = _checked(time, reference)
+    edges = rising_crossings(time, reference, level=0.0)
     if len(edges) < 2:
         raise MeasurementError("signal does not oscillate about zero")
     ends, swings = [], []
@@ -66,13 +73,17 @@ def cycle_swings(time, value):
     return np.array(ends), np.array(swings)
 
 
-def swing(time, value, start=None, min_cycles=20):
-    """Mean peak-to-peak swing over the whole cycles after start."""
+def swing(time, value, start=None, min_cycles=20, reference=None):
+    """Mean peak-to-peak swing over the whole cycles after start, of reference if given."""
     time, value = _checked(time, value)
+    if reference is not None:
+        time, reference = _checked(time, reference)
     if start is not None:
         keep = time >= start
         time, value = time[keep], value[keep]
-    ends, swings = cycle_swings(time, value)
+        if reference is not None:
+            reference = reference[keep]
+    ends, swings = cycle_swings(time, value, reference)
     if len(swings) < min_cycles:
         raise MeasurementError(f"{len(swings)} cycles found, at least {min_cycles} needed")
     return float(np.mean(swings))

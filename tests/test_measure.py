@@ -62,6 +62,18 @@ class Swing(unittest.TestCase):
         with self.assertRaises(MeasurementError):
             swing(time, np.zeros_like(time))
 
+    def test_over_reference_cycles(self):
+        # an output 20 mVpp on a 0.1 V offset never crosses zero, yet reads as 20 mVpp over the tank's cycles
+        time, tank = sine(amplitude=0.3)
+        out = 0.1 + tank / 30.0
+        self.assertAlmostEqual(swing(time, out, reference=tank), 0.02, delta=0.0002)
+        with self.assertRaises(MeasurementError):
+            swing(time, out)
+
+    def test_reference_same_as_own(self):
+        time, value = sine(amplitude=0.3)
+        self.assertAlmostEqual(swing(time, value, reference=value), swing(time, value), places=12)
+
 
 class Settling(unittest.TestCase):
     def test_known_t90(self):

@@ -6,8 +6,8 @@ from schematic import Sheet, num
 UNIT_CAP = 2.95          # cap_cmim side, um
 SWITCH_W = 5.0           # um, one finger
 SWITCH_L = 0.13
-BIAS_W = 0.5
-BIAS_L = 70.0            # rhigh, about 210 kOhm
+PULL_W = 0.3             # pull-downs on the inner nodes, driven with the switch
+PULL_L = 0.5
 
 PITCH_X = 260
 ROW_Y = 700
@@ -19,8 +19,8 @@ def unit(sheet, x, y, bit, index):
     sheet.cmim(x, y, f"CP{tag}", "TP", plus, UNIT_CAP)
     sheet.nmos(x, y + 200, f"M{tag}", plus, f"B{bit}", minus, SWITCH_W, SWITCH_L)
     sheet.cmim(x, y + 400, f"CN{tag}", minus, "TN", UNIT_CAP)
-    sheet.resistor(x + 100, y + 100, "rhigh", f"RP{tag}", plus, "VSS", BIAS_W, BIAS_L)
-    sheet.resistor(x + 100, y + 300, "rhigh", f"RN{tag}", minus, "VSS", BIAS_W, BIAS_L)
+    sheet.nmos(x + 100, y + 100, f"PP{tag}", plus, f"B{bit}", "VSS", PULL_W, PULL_L)
+    sheet.nmos(x + 100, y + 300, f"PN{tag}", minus, f"B{bit}", "VSS", PULL_W, PULL_L)
 
 
 def main():
@@ -36,15 +36,15 @@ def main():
 
     # sizing notes beside the B0 unit
     y = ROW_Y * 4
-    sheet.note(30, y - 30, f"{num(UNIT_CAP)}u square, 13.5 fF: steps 8.3 fF side-equivalent (7.2 MHz) "
+    sheet.note(30, y - 30, f"{num(UNIT_CAP)}u square, 13.5 fF: steps 9.0 fF side-equivalent (7.8 MHz) "
                            "on minus off, so 31 steps still cover the cap_cmim spread at the slow and fast "
                            "corners")
-    sheet.note(40, y + 160, f"{num(SWITCH_W)}u/{num(SWITCH_L)}u in one finger: bank Q about 68 at code 16 "
-                            "and 81 at code 31. Its junctions add to the 5.2 fF off floor of each unit, so a "
+    sheet.note(40, y + 160, f"{num(SWITCH_W)}u/{num(SWITCH_L)}u in one finger: bank Q about 103 at code 16 "
+                            "and 79 at code 31 (drawn, tt). Its junctions add to the 5.2 fF off floor of each unit, so a "
                             "wider switch buys Q and costs floor")
-    sheet.note(130, y + 240, f"rhigh {num(BIAS_W)}u x {num(BIAS_L)}u, about 210 kOhm: rhigh has "
-                             "a fifth of the parasitic per Ohm of rppd. Longer adds off capacitance at "
-                             "every unit, shorter costs off-state Q (47 at code 0)")
+    sheet.note(130, y + 240, f"pull-downs {num(PULL_W)}u/{num(PULL_L)}u on the bit: they hold the inner "
+                             "nodes at VSS while the unit is on and let them float off. A bias resistor's body "
+                             "is a lossy RC line at 2.44 GHz and held the off units' Q near 15")
     sheet.note(30, y + 470, "One series switch between the inner nodes: the differential virtual "
                             "ground sits mid-channel, so each side sees half the on resistance")
 

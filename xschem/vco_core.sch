@@ -11,86 +11,114 @@ C {devices/iopin.sym} -300 -280 0 0 {name=p3 lab=TP}
 C {devices/iopin.sym} -300 -250 0 0 {name=p4 lab=TN}
 C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=SP}
 C {devices/iopin.sym} -300 -190 0 0 {name=p6 lab=SN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
-as=18.2p ad=15.2p ps=103.64u pd=83.04u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1A1 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=PW1A}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1B l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
-as=18.2p ad=15.2p ps=103.64u pd=83.04u
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2_1 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l3_1 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4_1 sig_type=std_logic lab=PW1A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1A2 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 220 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l6 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 220 30 0 0 {name=l7 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=PW1B}
-T {M1 in two halves of 80u/0.13u, 8 fingers of 10u each: 160u give gm near w (C1 + C2)} 0 -90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l1_2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l2_2 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l3_2 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l4_2 sig_type=std_logic lab=PW1A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1B1 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l5_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l6_1 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l7_1 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l8_1 sig_type=std_logic lab=PW1B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1B2 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l5_2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l6_2 sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l7_2 sig_type=std_logic lab=SP}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l8_2 sig_type=std_logic lab=PW1B}
+T {M1 in two halves of 80u/0.13u, each two devices of 4 fingers of 10u in one box: 160u give gm near w (C1 + C2)} 0 -90 0 0 0.2 0.2 {}
 T {at the fast corner and 85 C (x about 0.95), the top of the series-feedback conductance} 0 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 0 250 0 0 {name=B1A model=isolbox l=8.68u w=14.96u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 0 250 0 0 {name=B1A model=isolbox l=9.70u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l9 sig_type=std_logic lab=PW1A}
 C {devices/lab_pin.sym} 0 250 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 310 0 0 {name=l11 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 200 250 0 0 {name=B1B model=isolbox l=8.68u w=14.96u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 200 250 0 0 {name=B1B model=isolbox l=9.70u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l12 sig_type=std_logic lab=PW1B}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 310 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {one isolbox a half, as drawn: 8.68u along x (l) by 14.96u along y (w) outside, the device with its guard ring 0.59u to the} 0 330 0 0 0.2 0.2 {}
+T {one isolbox a half, as drawn: 9.70u along x (l) by 14.96u along y (w) outside, the two guard rings 0.59u to the} 0 330 0 0 0.2 0.2 {}
 T {NWell, 1.05u of NWell. Bulk at the source, so no body effect loads the feedback node} 0 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/ptap1.sym} 0 450 0 0 {name=T1A model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 0 450 0 0 {name=T1A model=ptap1 R=100 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l15 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 0 480 0 0 {name=l16 sig_type=std_logic lab=PW1A}
-C {sg13g2_pr/ptap1.sym} 200 450 0 0 {name=T1B model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 200 450 0 0 {name=T1B model=ptap1 R=100 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l17 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 200 480 0 0 {name=l18 sig_type=std_logic lab=PW1B}
-T {ptap1 as the p-well resistance from the box junction to its taps, 200 Ohm a box: the kit's RF-mode} 0 500 0 0 0.2 0.2 {}
-T {well resistance of sg13_lv_nmos, rwello = 0.002 ng/w, at ng=8 and w=80u, for a guard ring on four sides as drawn} 0 515 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2A l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
-as=18.2p ad=15.2p ps=103.64u pd=83.04u
+T {ptap1 as the p-well resistance from the box junction to its taps, 100 Ohm a box: the kit's RF-mode} 0 500 0 0 0.2 0.2 {}
+T {well resistance of sg13_lv_nmos, rwello = 0.002 ng/w, 200 Ohm at ng=4 and w=40u, two rings in parallel as drawn} 0 515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M2A1 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l20 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l21 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l22 sig_type=std_logic lab=PW2A}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2B l=0.13u w=80u ng=8 model=sg13_lv_nmos spiceprefix=X
-as=18.2p ad=15.2p ps=103.64u pd=83.04u
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l19_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l20_1 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l21_1 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l22_1 sig_type=std_logic lab=PW2A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=M2A2 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l24 sig_type=std_logic lab=TN}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l25 sig_type=std_logic lab=SN}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l26 sig_type=std_logic lab=PW2B}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l19_2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l20_2 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l21_2 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l22_2 sig_type=std_logic lab=PW2A}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2B1 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l23_1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l24_1 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l25_1 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l26_1 sig_type=std_logic lab=PW2B}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M2B2 l=0.13u w=40u ng=4 model=sg13_lv_nmos spiceprefix=X
+as=10.6p ad=7.6p ps=62.12u pd=41.52u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l23_2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l24_2 sig_type=std_logic lab=TN}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l25_2 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l26_2 sig_type=std_logic lab=PW2B}
 T {same as M1; the four boxes are drawn ABBA about the tank axis} 600 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 250 0 0 {name=B2A model=isolbox l=8.68u w=14.96u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 600 250 0 0 {name=B2A model=isolbox l=9.70u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 600 190 0 0 {name=l27 sig_type=std_logic lab=PW2A}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l28 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 310 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/isolbox.sym} 800 250 0 0 {name=B2B model=isolbox l=8.68u w=14.96u spiceprefix=X}
+C {sg13g2_pr/isolbox.sym} 800 250 0 0 {name=B2B model=isolbox l=9.70u w=14.96u spiceprefix=X}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 sig_type=std_logic lab=PW2B}
 C {devices/lab_pin.sym} 800 250 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 310 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/ptap1.sym} 600 450 0 0 {name=T2A model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 600 450 0 0 {name=T2A model=ptap1 R=100 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 600 420 0 0 {name=l33 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 600 480 0 0 {name=l34 sig_type=std_logic lab=PW2A}
-C {sg13g2_pr/ptap1.sym} 800 450 0 0 {name=T2B model=ptap1 R=200 w=0.78e-6 l=0.78e-6 spiceprefix=X
+C {sg13g2_pr/ptap1.sym} 800 450 0 0 {name=T2B model=ptap1 R=100 w=0.78e-6 l=0.78e-6 spiceprefix=X
 format="@spiceprefix@name @pinlist @model R=@R w=@w l=@l"}
 C {devices/lab_pin.sym} 800 420 0 0 {name=l35 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l36 sig_type=std_logic lab=PW2B}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C1P model=cap_cmim w=24.58u l=24.58u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=C1P model=cap_cmim w=23.70u l=23.70u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l37 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 0 730 0 0 {name=l38 sig_type=std_logic lab=SP}
-C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=C2P model=cap_cmim w=27.64u l=27.64u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 200 700 0 0 {name=C2P model=cap_cmim w=26.66u l=26.66u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l39 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=C1N model=cap_cmim w=24.58u l=24.58u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=C1N model=cap_cmim w=23.70u l=23.70u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l41 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l42 sig_type=std_logic lab=SN}
-C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C2N model=cap_cmim w=27.64u l=27.64u spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 800 700 0 0 {name=C2N model=cap_cmim w=26.66u l=26.66u spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l"}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l43 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l44 sig_type=std_logic lab=VSS}

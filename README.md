@@ -14,7 +14,7 @@ the same search.
         +---------+---------+    vco_inductor: 6 nH differential, k = 0.6, Q 12
   TP ---+ L/2 ~~~~~~~~~ L/2 +--- TN
    |                            |
-   +--- vco_bank (B4..B0) ------+    31 switched cap_cmim units, 7.2 MHz a step
+   +--- vco_bank (B4..B0) ------+    31 switched cap_cmim units, 7.8 MHz a step
    +--- vco_varactor -----------+    two sg13_hv_svaricap pairs: well on VTUNE, gates from VB
    +--- vco_buffer -------------+--> OUTP, OUTN (source followers, legs from NB)
    |                            |
@@ -49,36 +49,59 @@ prints each block's share, and the design notes show how the balance was reached
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/tacit-tank.toml` on the schematic of all five
-cells (with estimated wire loads), at the three locked corners: tt (1.2 V, 25 C), slow (ss, 1.08 V,
-wcs passives) and fast (ff, 1.32 V, bcs passives), each at -20 C and 85 C where the row asks for both,
-and at 1.08 V and 1.32 V for the tuning rows. No cell is drawn yet, so nothing here is from an extracted
-layout.
+Every figure below comes from one `signoff run signoff/tacit-tank.toml` with the core, the bank and the
+varactor extracted from their layouts (capacitance only, the core's isolboxes and the varicaps put back)
+and the tail and the buffer from their schematics, at the three locked corners: tt (1.2 V, 25 C), slow
+(ss, 1.08 V, wcs passives) and fast (ff, 1.32 V, bcs passives), each at -20 C and 85 C where the row asks
+for both, and at 1.08 V and 1.32 V for the tuning rows. `signoff` labels the rows "met on the schematic"
+because two of the five cells are not drawn.
 
 | Row | Limit | tt | Worst | At | State |
 |---|---|---|---|---|---|
-| Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.28 (85 C) | 2.14 | fast, 85 C | met |
-| Start-up ratio, 30 mismatch samples | at least 2 | 2.36 to 2.41 | 2.36 | tt, sample 16 | met |
-| Start-up t90 from the enable edge | at most 200 ns | 13.3 ns | 15.5 ns | slow, 85 C | met |
-| Even-mode ratio | at most 1 | 0.65 (-20 C) | 0.67 | fast, -20 C | met |
-| Trim error at the verified code | at most 7 MHz | 3.2 MHz (code 17) | 3.8 MHz (code 7) | slow | met |
-| Tuning, lower end | at most 2400 MHz | 2382.6 MHz (85 C, 1.32 V) | 2390.9 MHz | slow, -20 C, 1.32 V | met |
-| Tuning, upper end | at least 2484 MHz | 2490.2 MHz (85 C, 1.08 V) | 2490.2 MHz | tt, 85 C, 1.08 V | met |
-| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1287.5 mVpp (85 C) | 1224.6 mVpp | slow, 85 C | met |
-| Power | at most 16 mW | 10.22 mW | | tt | met |
-| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1403.3 mVpp | | tt | met |
-| Function at every corner | at least 400 mVpp | 1354.8 mVpp (85 C) | 1266.1 mVpp | slow, 85 C | met |
+| Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 | fast, 85 C | met |
+| Start-up ratio, 30 mismatch samples | at least 2 | 2.26 to 2.29 | 2.26 | tt, sample 24 | met |
+| Start-up t90 from the enable edge | at most 200 ns | 15.1 ns (85 C) | 15.9 ns | slow, 85 C | met |
+| Even-mode ratio | at most 1 | 0.52 (-20 C) | 0.53 | fast, -20 C | met |
+| Trim error at the verified code | at most 7 MHz | 1.5 MHz (code 16) | 1.6 MHz (code 8) | slow | met |
+| Tuning, lower end | at most 2400 MHz | 2384.2 MHz (85 C, 1.32 V) | 2390.4 MHz | slow, -20 C, 1.32 V | met |
+| Tuning, upper end | at least 2484 MHz | 2490.3 MHz (85 C, 1.32 V) | 2490.2 MHz | slow, 85 C, 1.08 V | met |
+| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1269.9 mVpp (85 C) | 1101.3 mVpp | slow, 85 C | met |
+| Power | at most 16 mW | 10.15 mW | | tt | met |
+| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1345.3 mVpp | | tt | met |
+| Function at every corner | at least 400 mVpp | 1284.4 mVpp (85 C) | 1126.2 mVpp | slow, 85 C | met |
 | Phase noise at 1 MHz | at most -110 dBc/Hz | | | | not built |
 | Model against transient | at most 1% | | | | not built |
 
-In the same run, the `vco` bench at tt runs at 2440.7 MHz at code 16 and 0.6 V with 1403 mVpp at the
-outputs, reaches 90% of its final swing 13.3 ns after the enable edge and draws 10.22 mW. The trim lands on
-codes 7, 17 and 28 at slow, tt and fast. With the code held, `tune` reaches at least 55.3 MHz up and 50.2 MHz
-down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts by 3 MHz at most over temperature and supply, and
-the steepest Kvco is 154 MHz/V. The series-feedback analysis agrees with `.ac` on the core within 0.27% in
-start-up ratio and 0.01% in frequency (`negr`, worst at fast, -20 C). Three budgets of the plan are missed
-while their rows are met, and stay in `signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up
-and 51.5 MHz down, and the LSB of 8 to 10 MHz.
+In the same run, the `vco` bench at tt runs at 2436.0 MHz at code 16 and 0.6 V (0.16% below 2440 MHz
+before trimming) with 1345 mVpp at the outputs, reaches 90% of its final swing 13.8 ns after the enable
+edge and draws 10.15 mW. The trim lands on codes 8, 16 and 26 at slow, tt and fast. With the code held,
+`tune` reaches at least 52.8 MHz up and 49.0 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
+by 6.3 MHz at most over temperature and supply (slow), and the steepest Kvco is 155 MHz/V. The
+series-feedback analysis agrees with `.ac` on the core within 0.53% in start-up ratio and 0.21% in
+frequency (`negr`, worst at fast, 85 C). Three budgets of the plan are missed while their rows are met,
+and stay in `signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up and 51.5 MHz down, and
+the LSB of 8 to 10 MHz.
+
+## Drawn cells
+
+The core, the bank and the varactor pair are drawn by one short Magic script each (`layout/`) and
+extracted for capacitance only; the tail and the buffer are simulated from their schematics. Each drawn
+cell has a configuration of its own in `signoff/` with DRC, LVS and one row on the cell alone, on its
+extracted netlist, at the three locked corners.
+
+| Cell | Area (um2) | Wiring (fF) | Matching | Own row |
+|---|---|---|---|---|
+| vco_core | 14707 | 262.1 | M1 and M2 each split in two isolboxes, placed M1A M2A M2B M1B about the tank axis; C1 and C2 of the two sides mirrored about the axis | core_ratio: the core's start-up ratio against the coil alone, at least 2 (2.01 at worst, fast, 85 C) |
+| vco_bank | 4533 | 393.7 | 33 columns, bits interleaved by weight about the centre, a shorted dummy at each end, each unit's pull-downs beside it | bank_q16: Q at code 16 at least 50 (103 at tt, 80 at slow), with the capacitance at codes 0, 16 and 31 |
+| vco_varactor | 9546 | 111.8 | the two varicaps on the axis, coupling units and gate bias mirrored about it | varactor_change: side-equivalent capacitance at 0.2 V less that at 1.0 V, at least 163 fF (168.4 fF at worst, fast) |
+
+Areas and wiring capacitance are `signoff`'s area and pex figures from `signoff run` on each cell's
+configuration. The core's LVS runs through `signoff/vco_core_nobox.toml` (Kit notes). `make rules` runs the
+project's LU.b and wide-metal scripts on the three GDS files, and each prints no marker.
+
+![vco_core](doc/vco_core.png)
+![vco_bank](doc/vco_bank.png)
+![vco_varactor](doc/vco_varactor.png)
 
 ## Running it
 
@@ -93,6 +116,9 @@ make test    # netlists, unit tests, signoff run, then the pending list
 make bank    # vco_bank alone at tt: side-equivalent capacitance and Q at 2.44 GHz for every code
 make vbnoise # vco_tail alone at tt, 25 C and 85 C: VB, its noise at 1 MHz and its line at 250 MHz/V
 make shares  # every tank block alone at tt and fast 85 C: capacitance, conductance and share of the side
+make layout  # the core, the bank and the varactor drawn by their Magic scripts into build/layout/
+make rules   # the project's LU.b and wide-metal scripts on every drawn cell; any marker fails
+make png     # the pictures of the drawn cells in doc/, from their GDS
 ```
 
 Three records are kept outside CI, since they take longer than it should (`benches/records.toml` adds
@@ -121,8 +147,10 @@ take about an hour there.
 | `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements |
 | `benches/` | the command testbenches that `signoff` runs at each corner, three plain ngspice decks for single blocks (`make bank`, `make vbnoise`, `make shares`), and the records run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests; `tests/cases/` holds the planted circuit fault |
-| `doc/` | the design review table and the design notes |
+| `layout/` | one Magic script a drawn cell, the kit's KLayout PCells read into Magic (`pcell.py`), the core's and the varactor's own extracted netlists, and the picture script |
+| `rules/` | the project's LU.b and wide-metal checks in KLayout, with their known-answer tests in `tests/test_rules.py` |
+| `tests/` | unit tests; `tests/cases/` holds the planted faults: a buffer gate on the wrong line, a core gate on the wrong line, and a bank unit's top-plate via left out |
+| `doc/` | the design review table, the design notes and the pictures of the drawn cells |
 
 ## Kit notes
 
@@ -131,7 +159,9 @@ about 50 C, which turns every run at 85 C into NaN. The testbenches switch that 
 temperature update its card was written for (see the design notes). No other kit file is changed.
 
 The core's isolbox model is marked initial by the kit and has no statistics, so the mismatch run does
-not vary it. `signoff` cannot read an isolbox in a schematic for LVS today, so when the core is drawn its
-LVS will stay open with a 'tool:' reason and a configuration without the boxes will stand in. The p-well
-resistance between each box junction and its tap is an estimate (150 Ohm, a ptap1 in the schematic)
-until the layout measures it.
+not vary it. `signoff` cannot read an isolbox in a schematic for LVS today, so the core's LVS stays open
+with a 'tool:' reason, and `signoff/vco_core_nobox.toml`, the same layout against the schematic without
+its boxes, stands in with DRC and Magic's LVS. The p-well resistance between each box junction and its
+tap is 100 Ohm a box, from the kit's RF model of the guard ring (rwello) for the two rings drawn in each
+box (design notes). Magic extracts neither the isolbox nor the svaricap, so the core and the varactor
+each have an extracted netlist of the project's own: Magic's wiring with those devices put back.

@@ -53,7 +53,7 @@ These figures come from the bank bench at tt on copies of the bank with the bias
 off capacitance. rhigh at about 300 kOhm (0.5 um by 100 um) gave an off-unit Q of 92, and has about a
 fifth of rppd's parasitic capacitance per ohm. Splitting one bias resistor into three series segments
 dropped the off-unit Q from 88 to 28, so the kit's single-segment model may read the off-state Q high.
-The extracted bank must be checked for this.
+The drawn bank confirmed it, and the resistors gave way to pull-downs (see the bank's bias below).
 
 ## Seed from the enable-low point
 
@@ -162,8 +162,8 @@ resistance, which capacitance-only extraction will not see. The schematic carrie
 takes the p-well under the device at about 3.5 kOhm/sq (the process specification gives no figure)
 and a strip 6.6 um wide tapped on both long sides, R = R_sheet W / (12 L) for a uniformly loaded strip,
 which gives about 150 Ohm. It matters: on a copy of the netlists at fast and 85 C, 200 Ohm against 1 Ohm
-cost 7% of the start-up ratio (2.10 against 2.23, a run on copies). The layout must tap each box on
-four sides and measure the resistance.
+cost 7% of the start-up ratio (2.10 against 2.23, a run on copies). The drawn core replaced the
+estimate with the kit's own figure for the rings as drawn (see the p-well section below).
 
 ## The rebalanced tank
 
@@ -318,7 +318,8 @@ t90 is 13.7 ns against either reference. Before the benches stopped using uic, t
 
 ## Device voltages
 
-`make stress` runs the `vco` start-up transient (code 16, 0.6 V) at fast (85 C, 1.32 V) and at slow
+These figures come from the schematic, before the cells were drawn, with the bank's bias resistors and
+the 150 Ohm p-well estimate. `make stress` runs the `vco` start-up transient (code 16, 0.6 V) at fast (85 C, 1.32 V) and at slow
 (-20 C, 1.08 V) with the devices' terminals saved, and takes the largest magnitudes from the enable edge
 on, while the macro runs. The limits are
 from the process specification ("SG13G2 Process Specification", Rev. 1.2, Section 2.1): VGS at most
@@ -341,3 +342,129 @@ VSS by its bias resistors, 1.35 V against 1.65 V. The largest drain-source volta
 The box junction (p-well against the NWell at VDD) stays reverse-biased throughout, by 12 mV (fast) and
 10 mV (slow) at the top of the source's swing. The p-well runs up to 74 mV (fast) and 78 mV (slow) above
 the source it is tapped to in each cycle, through the 150 Ohm estimate, far from turning its junction on.
+
+## The drawn cells
+
+The core, the bank and the varactor pair are drawn by short Magic scripts under `layout/` (`make layout`),
+with the kit's KLayout PCells read into Magic where Magic's own generators draw layers the kit's decks do
+not recognise (the isolbox, rhigh and the svaricap). Extraction is capacitance only.
+
+The core is a row of four isolboxes, M1A, M2A, M2B and M1B, so that each side's two boxes share a
+centroid on the tank axis. Each box holds two devices of four 10 um fingers whose guard rings share the
+middle bar, and the ring taps the p-well on four sides. C1 and C2 of the two sides are mirrored about the
+axis above the row, and the eight 30 um decoupling units sit below it on one merged VSS plate. Magic
+extracts no isolbox, so `layout/core_extracted.py` puts the schematic's boxes and p-well taps back into
+Magic's netlist after checking the boxes against the sizes in the layout script, and moves each finger's
+bulk from its source to its box's p-well. `signoff` cannot read an isolbox in a schematic, so the core's
+LVS runs through `vco_core_nobox`, the same layout against the schematic without its boxes, and the
+boxed configuration keeps its LVS open as 'tool:'.
+
+The bank is one row of 33 columns at a 6 um pitch. B0 sits in the middle, B1 at 8 columns either side,
+B2 at 4 and 12, B3 at 2, 6, 10 and 14 and B4 in every odd column, so every bit's centroid is the row's
+centre. A shorted dummy unit closes each end. TP joins the units' top plates in TopMetal1 and TN the bottom
+plates of the lower units in Metal5, plate to plate, because separate TopMetal1 rails above and below the
+array added 8 fF to the floor at tt. The varactor's two varicaps sit on the axis with the coupling units
+and the gate bias mirrored beside them. Its own netlist (`layout/vco_varactor_netlist.py`) is Magic's
+wiring capacitance of the cell with the varicaps taken out, with the two varicaps put back.
+
+| Cell | Area (um2) | Wiring (fF) | Largest wiring capacitance at the tank nodes |
+|---|---|---|---|
+| vco_core | 14707 | 262.1 | TP to SP 14.6 fF and TN to SN 12.5 fF, across C1 |
+| vco_bank | 4533 | 393.7 | TP and TN to VSS, 13.6 fF and 14.5 fF |
+| vco_varactor | 9546 | 111.8 | TP and TN to VSS, 29.6 fF each, from the coupling units' bottom plates |
+
+Areas and wiring capacitance are `signoff`'s area and pex figures from `signoff run` on each cell's own
+configuration. In the core most of the wiring is SP and SN to VDD (65 fF each), which sits beside C2.
+The coupling from each tank line to its own source node sits across C1 and so belongs to the divider.
+
+## P-well resistance of the drawn core
+
+The schematic's 150 Ohm estimate for each box came from an assumed sheet resistance. The kit's RF model
+of sg13_lv_nmos gives the well resistance of a device with its guard ring as rwello = 0.002 ng/w (Ohm,
+w in m), which depends only on the finger width: 200 Ohm for a ring around eight 10 um fingers, the
+first drawing. The resistance sits between each box junction and the source, and at fast and 85 C it
+cost 4% of the start-up ratio against 100 Ohm and 6% against none (`negr` at fast on copies of the
+extracted core with the ptap1 value changed: 1.93, 2.01 and 2.05). Each box now holds two rings of four
+fingers, 200 Ohm each, in parallel, so the schematic carries a ptap1 of 100 Ohm a box. The box grew by
+1.02 um along the row.
+
+## The bank's bias, from resistors to pull-downs
+
+The bank first biased each inner node through a 0.5 um x 70 um rhigh to VSS, drawn as one straight body.
+The kit's rhigh model puts half of the body's capacitance at each end, which reads the off unit's loss as
+that of a lumped resistor. At 2.44 GHz the body is several RC lengths long, so the node sees a lossy line
+instead. The bank's `step` bench on copies of the extracted bank at tt, with every rhigh split into
+equal series segments, gave:
+
+| Segments | Code 0 (fF) | Code 16 (fF) | Q at 0 | Q at 16 | Q at 31 |
+|---|---|---|---|---|---|
+| 1 | 203.3 | 331.0 | 64.3 | 73.3 | 78.2 |
+| 3 | 181.9 | 320.9 | 21.1 | 45.3 | 78.2 |
+| 10 | 178.7 | 319.4 | 14.6 | 36.4 | 78.2 |
+
+So the drawn bank held a Q of about 36 at code 16, under the 50 of the bank's own row, although the
+extracted netlist read 73. No length of rhigh helps, because a short body is a low resistance and a long
+one is a line. The inner nodes are now held by two 0.3u/0.5u NMOS pull-downs a unit, gated by the unit's
+bit. With the bit high they tie both nodes to VSS, where the series switch's midpoint is a virtual ground
+in any case. With the bit low they are off, and the nodes rest at VSS through leakage. Pull-downs with
+their gates at VSS let the on switch's gate leakage lift its nodes to 0.13 V, which cost 20% of the Q at
+code 31 (a run on copies). The pull-downs also take the resistors' end capacitance off every node: the
+extracted bank now gives 169.3 fF at code 0, 315.1 fF at code 16 and 447.3 fF at code 31 at tt, a step
+of 8.97 fF, and a Q of 103 at code 16 (80 at slow, 108 at fast), from the `step` bench in
+`signoff run signoff/vco_bank.toml`. Without the 70 um bodies the cell is 4533 um2 against 29764.
+
+The varactor's gate-bias resistors are rhigh bodies of the same kind, drawn straight, but they hang on
+the gates behind the coupling capacitors rather than on a tank node. Split into 10 equal segments on
+copies of the extracted varactor, they moved the start-up ratio at fast and 85 C from 2.047 to 2.039
+(`negr`, 0.4%), so they stay as drawn.
+
+## Code 16 after extraction
+
+With all three cells extracted and the schematic's C1 and C2 (24.58 um and 27.64 um), code 16 ran at
+2388.6 MHz (`vco` at tt), 2.1% low. The core's own ratio (`core_negr`, the core alone against the coil)
+then stood at 2.04 at fast and 85 C. The divider alone cannot pay for that, because the ratio follows
+the divider's capacitance: in a sweep of C1 and C2 at fast and 85 C on copies of the extracted core the
+ratio divided by the core's small-signal capacitance stayed within 5% over splits from 18 um to 30 um a
+side. Three designs were tried.
+
+| Attempt | Change | Code 16 at tt (MHz) | Core ratio, fast, 85 C | Start-up ratio, fast, 85 C |
+|---|---|---|---|---|
+| 1 | C1 and C2 cut 11.5% in area (23.12 um, 26.00 um) | 2440.0 | 1.84 | 1.93 |
+| 2 | two rings a box (100 Ohm), bank pull-downs, C1 and C2 at 93% of the schematic's area (23.70 um, 26.66 um) | 2424.6 | 2.01 | 2.13 |
+| 3 | as 2, with the buffer's followers cut from 30 um to 15 um | 2436.0 | 2.01 | 2.05 |
+
+Code 16 comes from the `vco` bench at tt and the start-up ratio from `negr` at fast (its worst point over
+the trimmed code and VTUNE), both on the extracted cells. The core ratio of attempt 1 is the core
+without its boxes, and those of 2 and 3 are with the boxes and their taps. Attempt 3 is the design. The
+follower's input was 33 fF of the side, and the drive row still holds with 1101 mVpp at worst
+(sign-off run), against 400. The ratio at fast and 85 C is now the core row's only margin, 0.7%.
+
+## Layout failures
+
+| Cell | Failure | Cause | Fix |
+|---|---|---|---|
+| all | Magic's gencell refused its arguments | gencell takes the parameters as a flat list, not a dict | pass name-value pairs |
+| vco_core | M2.d at the gate pads | a via pad alone is under Metal2's minimum area | the gate pads joined by a Metal2 bar across each device |
+| vco_core | LU.d at the box ring | the isolbox's NWell ring had no contacts or Metal1 of its own | ring contacts on four sides in Metal1, tied to VDD |
+| vco_core | TM1.b at a riser | a notch between two TopMetal1 pieces | one rectangle |
+| vco_core | Cnt.c at the taps | Magic places cuts on a 0.34 um pitch, and a careless strip length left 0.04 um of Activ | strip lengths fitted to the cut pitch |
+| vco_core | some fingers came out with drain and source swapped | Magic names a symmetric device's terminals by position | `core_extracted.py` finds each finger's half by its bulk, not by terminal order |
+| vco_varactor | the svaricap came out with the wrong finger count | the KLayout PCell takes Nx as text | Nx passed as a string |
+| vco_varactor | cells landed 0.03 um off | a read-only cell's Magic box differs from its GDS box | the offset written into the placement |
+| vco_varactor | Magic extracts no varicap | the device has no Magic extraction rule | the cell's own netlist, by subtracting the varicaps' own extraction |
+| vco_varactor | NaN at 85 C | the varicap's well diode, as in the schematic | the same model switch in the extracted netlist |
+| vco_varactor | a G1 and G2 swap passes LVS | the two gates are alike to netgen | the script turns both cells so that each gate faces its own side, with a comment at the placement |
+| vco_bank | the floor rose 8 fF | separate TopMetal1 rails above and below the array | plates joined plate to plate |
+| vco_bank | off-unit Q of 36 at code 16 | the bias resistor's body is a lossy line at 2.44 GHz | pull-downs on the bit |
+
+## The planted buffer fault read as no value
+
+The planted fault of `signoff/tacit-tank.toml` (`tests/cases/buffer_gate_swapped.patch`) puts the gate of
+the OUTN follower on TP. Both followers then carry the same signal, OUTP - OUTN is flat, and the `vco`
+bench, which cut the output's cycles at its own zero crossings, stopped with "signal does not oscillate
+about zero". `signoff` counts a row that gives no value as an error, not as the failure the fault must
+cause, so the first run of the fault stage failed. The bench now cuts the cycles at the tank's zero
+crossings and takes the output's peak-to-peak within each, and takes the frequency from the tank. On the
+clean macro both figures are unchanged at tt (2435.99 MHz, 1345.3 mVpp, `signoff sim` of `vco` at tt);
+with the fault the swing reads 0 mVpp, since the two outputs are the same node voltage, and
+function_typical fails.
