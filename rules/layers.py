@@ -39,5 +39,16 @@ class Flat:
         return int(round(value / self.layout.dbu))
 
 
-def report(rule, path, cell, markers):
-    print(f"{rule} {path} {cell} markers = {markers}")
+def check(rule, usage, paths, find):
+    """Run find(gds) on each GDS file, print each marker it returns and a count a file; 1 on any marker."""
+    if not paths:
+        raise SystemExit(f"usage: {usage} GDS...")
+    total = 0
+    for path in paths:
+        gds = Flat(path)
+        found = find(gds)
+        for text in found:
+            print(f"  {text}")
+        print(f"{rule} {path} {gds.top.name} markers = {len(found)}")
+        total += len(found)
+    return 1 if total else 0

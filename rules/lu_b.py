@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-from layers import ACTIV, CONT, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, Flat, report
+from layers import ACTIV, CONT, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, check
 
 LIMIT_UM = 20.0
 SIDES = 64
@@ -34,20 +34,13 @@ def markers(gds):
     return n_plus_in_substrate - reach
 
 
+def described(gds):
+    return [f"N+ beyond {LIMIT_UM:g} um of a tie: {polygon.bbox().to_dtype(gds.layout.dbu)}"
+            for polygon in markers(gds).each()]
+
+
 def main(paths):
-    if not paths:
-        raise SystemExit("usage: lu_b.py GDS...")
-    total = 0
-    for path in paths:
-        gds = Flat(path)
-        far = markers(gds)
-        count = far.count()
-        report("LU.b", path, gds.top.name, count)
-        for polygon in far.each():
-            box = polygon.bbox().to_dtype(gds.layout.dbu)
-            print(f"  N+ beyond {LIMIT_UM:g} um of a tie: {box}")
-        total += count
-    return 1 if total else 0
+    return check("LU.b", "lu_b.py", paths, described)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, Flat, report
+from layers import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, check
 
 # layer, name, width above which a line is wide (um), run above which the rule applies (um), space (um)
 RULES = [
@@ -32,22 +32,15 @@ def markers(gds, layer, width, run, space):
     return list(pairs.each())
 
 
+def described(gds):
+    return [f"{name} space under {space:g} um beside a line wider than {width:g} um: "
+            f"{pair.bbox().to_dtype(gds.layout.dbu)}"
+            for layer, name, width, run, space in RULES
+            for pair in markers(gds, layer, width, run, space)]
+
+
 def main(paths):
-    if not paths:
-        raise SystemExit("usage: wide_metal.py GDS...")
-    total = 0
-    for path in paths:
-        gds = Flat(path)
-        count = 0
-        for layer, name, width, run, space in RULES:
-            found = markers(gds, layer, width, run, space)
-            for pair in found:
-                print(f"  {name} space under {space:g} um beside a line wider than {width:g} um: "
-                      f"{pair.bbox().to_dtype(gds.layout.dbu)}")
-            count += len(found)
-        report("wide-metal", path, gds.top.name, count)
-        total += count
-    return 1 if total else 0
+    return check("wide-metal", "wide_metal.py", paths, described)
 
 
 if __name__ == "__main__":
