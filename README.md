@@ -131,12 +131,15 @@ make settle    # the vco start-up run at slow out to 2 us, against the amplitude
 make stress    # the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 ```
 
-`make` alone netlists the five schematics into `build/`. `bash .ci/run` installs what the build uses and
-runs `make test`. Its last run, on a clean clone with an empty HOME and eight cores of the build machine,
-printed `CI wall time: 874 s`; the `spec` step of `signoff run` took 846 s of it, and the run ended in
-SIGNOFF OPEN with the items of `signoff/pending` open. No two-core run was made of this version. The
-first cut took 2391 s on two cores, when its whole sign-off run took 580 s on eight, so this version should
-take about an hour there.
+`make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
+their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
+configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
+`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1682 s` on eight
+cores of the build machine (the `spec` step of the whole macro 1454 s, its fault 186 s) and
+`CI wall time: 6111 s` with the run held to two of them by `taskset` (spec 5897 s), each ending in
+SIGNOFF OPEN with the items of `signoff/pending` open. The two-core run is 102 minutes, inside the 120 that
+a run may take but not by much. The `tune` bench is half of the spec step's work, and each of its 12
+points repeats the trim search at 25 C and 1.2 V of its process corner.
 
 ## Layout of the project
 
