@@ -55,11 +55,11 @@ build/layout/%.gds: layout/%.tcl layout/kit.tcl layout/pcell.py
 build/vco_core_nobox.spice: build/vco_core.spice
 	sed -e '/ isolbox /d' $< > $@
 
-# the core's extracted netlist, with the schematic's isolboxes (checked against the drawn size) put back
 # the core's start-up bench for vco_core_nobox, with the boxes that its netlist leaves out
 build/vco_core_nobox_negr.sp: benches/vco_core_negr.sp build/vco_core.spice layout/core_extracted.py layout/vco_core.tcl
 	$(PYTHON) layout/core_extracted.py --bench $< build/vco_core.spice $@
 
+# the core's extracted netlist, with the schematic's isolboxes (checked against the drawn size) put back
 build/vco_core_extracted.spice: build/layout/vco_core.gds build/vco_core.spice build/vco_core_nobox.spice \
 		layout/core_extracted.py layout/vco_core.tcl
 	signoff extract signoff/vco_core_nobox.toml

@@ -75,23 +75,23 @@ proc unit {column net} {
     set x0 [expr {$column * $pitch}]
     set xs [expr {$x0 + 2.0}]
     set xc [expr {$x0 + 2.3}]
-    set xr [expr {$x0 + 5.0}]
+    set xd [expr {$x0 + 5.0}]
     set tag [expr {$net eq "dummy" ? "D$column" : "$net\_$column"}]
 
     put $cap CP$tag $xc $cp_y
     put $cap CN$tag $xc $cn_y
     put $switch M$tag $xs 0
 
-    # drain to RP and up to the CP bottom plate
+    # drain across to the pull-downs' drains and up to the CP bottom plate
     rect metal1 [expr {$xs - 0.385}] 2.5 [expr {$xs - 0.125}] 2.8
-    rect metal1 [expr {$xs - 0.385}] 2.75 [expr {$xr + 0.5}] 3.15
+    rect metal1 [expr {$xs - 0.385}] 2.75 [expr {$xd + 0.5}] 3.15
     stack [expr {$x0 + 3.2}] 2.95
     rect metal5 [expr {$x0 + 2.95}] 2.7 [expr {$x0 + 3.45}] [expr {$cp_y - 1.9}]
 
     # source down to the CN top plate
     set xn [expr {$xs + 0.3}]
     if {$net eq "dummy"} {
-        rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xr + 0.5}] -1.7
+        rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xd + 0.5}] -1.7
     } else {
         rect metal1 [expr {$xs + 0.125}] -2.1 [expr {$xn + 0.2}] -1.7
     }

@@ -74,7 +74,10 @@ def cycle_swings(time, value, reference=None):
 
 
 def swing(time, value, start=None, min_cycles=20, reference=None):
-    """Mean peak-to-peak swing over the whole cycles after start, of reference if given."""
+    """Mean peak-to-peak swing of value over the whole cycles after start.
+
+    The cycles are cut at reference's rising zero crossings when one is given, else at value's own.
+    """
     time, value = _checked(time, value)
     if reference is not None:
         time, reference = _checked(time, reference)

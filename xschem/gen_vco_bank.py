@@ -36,11 +36,11 @@ def main():
 
     # sizing notes beside the B0 unit
     y = ROW_Y * 4
-    sheet.note(30, y - 30, f"{num(UNIT_CAP)}u square, 13.5 fF: steps 9.0 fF side-equivalent (7.8 MHz) "
+    sheet.note(30, y - 30, f"{num(UNIT_CAP)}u square, 13.5 fF: steps 9.0 fF side-equivalent (7.8 MHz, drawn, signoff/vco_bank.toml at tt) "
                            "on minus off, so 31 steps still cover the cap_cmim spread at the slow and fast "
                            "corners")
     sheet.note(40, y + 160, f"{num(SWITCH_W)}u/{num(SWITCH_L)}u in one finger: bank Q about 103 at code 16 "
-                            "and 79 at code 31 (drawn, tt). Its junctions add to the 5.2 fF off floor of each unit, so a "
+                            "and 79 at code 31 (drawn, signoff/vco_bank.toml at tt). Its junctions add to the 5.2 fF off floor of each unit, so a "
                             "wider switch buys Q and costs floor")
     sheet.note(130, y + 240, f"pull-downs {num(PULL_W)}u/{num(PULL_L)}u on the bit: they hold the inner "
                              "nodes at VSS while the unit is on and let them float off. A bias resistor's body "
