@@ -243,9 +243,9 @@ and the 30 mismatch samples at tt hold 2.26 to 2.29. Extraction took about 0.1 f
 the wiring on the tank nodes and the re-centring of code 16 took capacitance from the divider. The levers
 stand as above, with two changes. The p-well is now 100 Ohm a box in the kit's model, and taking it to
 nothing would give 2% (2.01 against 2.05 from `negr` at fast on the first attempt's sizes, the p-well
-section below). The upper tuning
-row has 6.2 MHz to spare, so spending it on the divider's share would give about 6% of ratio (about 2.17
-at fast and 85 C) and leave that row no margin, short of the 12% the budget asks there.
+section below). The upper tuning row has 6.2 MHz to spare, so spending it on the divider's share would
+give about 6% of ratio (about 2.17 at fast and 85 C) and leave that row no margin, short of the 12% the
+budget asks there.
 
 ## VB from the reference current, and filter capacitors Magic can draw
 
