@@ -134,8 +134,8 @@ make stress    # the largest device voltages in the start-up run at fast (85 C, 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
-`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1682 s` on eight
-cores of the build machine (the `spec` step of the whole macro 1454 s, its fault 186 s) and
+`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1782 s` on eight
+cores of the build machine (the `spec` step of the whole macro 1559 s, its fault 177 s) and
 `CI wall time: 6111 s` with the run held to two of them by `taskset` (spec 5897 s), each ending in
 SIGNOFF OPEN with the items of `signoff/pending` open. The two-core run is 102 minutes, inside the 120 that
 a run may take but not by much. The `tune` bench is half of the spec step's work, and each of its 12
