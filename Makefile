@@ -24,7 +24,7 @@ SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
 .PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
-	settle stress test signoff clean
+	settle stress sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
 
 all: netlists
 
@@ -136,6 +136,28 @@ settle: $(NETLISTS)
 # outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 stress: $(NETLISTS)
 	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
+
+# outside CI: the long sweeps on the model, each checked against the transistors at a few points
+sweeps: sweep-codes sweep-tuning noise-curve
+
+sweep-codes: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) sweep_codes --corner tt,slow,fast --samples 0 -j 3 --out build/records/sweep-codes
+
+sweep-tuning: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) sweep_tuning --corner tt,slow,fast --samples 0 -j 3 --out build/records/sweep-tuning
+	signoff sim $(RECORDS) sweep_tuning --corner tt,slow,fast --samples 0 --at temp=-20,85 -j 6 \
+		--out build/records/sweep-tuning-temps
+
+noise-curve: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) noise_curve --corner tt,slow,fast --samples 0 -j 3 --out build/records/noise-curve
+
+# outside CI: the vco start-up run at tt, for the datasheet's picture
+startup: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) vco --corner tt --samples 0 --out build/records/startup
+
+# the datasheet's curves from the runs above (committed)
+plots:
+	$(PYTHON) benches/plots.py build/records doc
 
 test: netlists layout $(EXTRACTED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

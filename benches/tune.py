@@ -9,7 +9,6 @@ from tacit_tank.tuning import tuning_figures
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 25.0
-STEPS = (0.2, 0.4, 0.6, 0.8, 1.0)
 
 
 def main():
@@ -19,7 +18,7 @@ def main():
     figure("code", code)
 
     frequencies = {}
-    for vtune in STEPS:
+    for vtune in TUNING:
         frequencies[vtune] = oscillation(env, code, vtune)[0]
         figure(f"f_{int(round(vtune * 10)):02d}_mhz", frequencies[vtune], 6)
     figure("f_low_mhz", min(frequencies[TUNING[0]], frequencies[TUNING[-1]]), 6)

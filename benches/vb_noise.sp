@@ -2,8 +2,9 @@
 * Run by `make vbnoise` from build/vbnoise; the netlist is build/vco_tail.spice.
 * The reference device, the VB leg, its PMOS mirror, RG, the VB filter and the tail legs are all in the
 * run; the varactor gates draw no DC current, so VB is loaded only by its wiring. VB noise acts on both
-* varactor gates together, so it moves f with the whole Kvco: L(1 MHz) = 20 log10(Kvco vn / (sqrt(2) 1 MHz)),
-* taken at 250 MHz/V, the most the tuning rows allow. The budget is 4.5 nV/sqrt(Hz) at 85 C (-122 dBc/Hz).
+* varactor gates together. Here it is taken onto the whole Kvco, L(1 MHz) = 20 log10(Kvco vn / (sqrt(2) 1 MHz))
+* at 250 MHz/V, an upper bound: the gate-bias resistors and the gates' capacitance filter it further, and
+* the noise bench takes that path. The budget is 4.5 nV/sqrt(Hz) at 85 C (-122 dBc/Hz).
 * The kit's rppd makes its thermal noise in .noise (a lone rppd into a capacitor gives sqrt(4kTR) and kT/C).
 
 .lib cornerMOSlv.lib mos_tt

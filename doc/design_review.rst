@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading it against the specification, with hand
 calculations and no simulation. Each row gives the failing case found, its severity, the fix taken
 into the design and the bench or row that shows it. S1 and S2 come from a second reading of the first
-cut, R12 to R22 from a third, after the first cut missed the tuning rows, and R23 to R27 from a
-fourth, of the plan to draw the core, the bank and the varactor. The state column says how far the
+cut, R12 to R22 from a third, after the first cut missed the tuning rows, R23 to R27 from a
+fourth, of the plan to draw the core, the bank and the varactor, and R28 to R31 from a fifth, of the
+plan for the model and the noise estimate. The state column says how far the
 design goes today. Its figures come from the last ``signoff run signoff/tacit-tank.toml``, on the
 extracted core, bank and varactor, unless the row names another run.
 
@@ -241,3 +242,34 @@ extracted core, bank and varactor, unless the row names another run.
      - ``negr`` at fast on copies of the extracted core with the ptap1 value changed (design notes); rows
        core_ratio, startup_ratio
      - built; 2.05 at worst (fast, 85 C)
+   * - R28
+     - The tuning-port terms of the noise taken at the average Kvco understate them, since the varactor is
+       steepest inside the range (R22).
+     - minor
+     - Every tuning term taken at the steepest Kvco between neighbouring driven VTUNE points, 0.1 V apart,
+       at the trimmed code of that corner and temperature, with the noise density at that VTUNE
+     - ``noise`` prints kvco_peak_mhz_per_v and kvco_peak_at_v; row noise
+     - 138 to 157 MHz/V, steepest at 0.55 or 0.65 V
+   * - R29
+     - ngspice's ``.noise`` is linear at the DC bias, so the switching core and the tail's noise folded
+       down from 2 f0 are not in it.
+     - serious
+     - F is taken from ``.noise`` of the core and its tail at their DC bias, and the bench says so; Leeson's
+       flicker corner is taken at the core transistor's own, the pessimistic end
+     - ``noise`` prints noise_factor_db, core_share and flicker_mhz; row noise
+     - F 4.2 to 4.8 dB, the core 66 to 70% of it, flicker corner 15.5 to 18.6 MHz
+   * - R30
+     - The varactor averaged over the swing at tt misses the other corners, where the tank swings
+       differently.
+     - serious
+     - The model averages the varactor over its swing at each corner from driven runs of the pair at
+       ten amplitudes; ``noise`` takes Q, Ps and f0 at the swing of that corner's transient
+     - ``noise`` prints amplitude_v (transient) beside amplitude_model_v; row noise
+     - 1.42 V to 1.65 V differential peak over the corners; the model within 1.5% of the transient
+   * - R31
+     - A model checked only at tt can miss the corners.
+     - serious
+     - ``model`` compares at code 16 and 0.6 V and at the model's trimmed code at 0.2 V and 1.0 V, at all three
+       corners
+     - row model_agreement
+     - 0.14% at worst (slow, code 9 at 1.0 V)

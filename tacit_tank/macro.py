@@ -1,14 +1,16 @@
 """The macro in its bench: supply, reference, enable, trim bits, tuning and the mixer's load."""
 
-from .measure import frequency, swing
+import numpy as np
+
+from .measure import frequency, fundamental, swing
 from .spice import read_table
 
 SUPPLY_OHM = 0.5
 SOURCE_OHM = 1e3
 EDGE = "100p"
 LOAD = "0.3p"
-SETTLE_NS = 20.0
-RUN_NS = 40.0
+SETTLE_NS = 16.0
+RUN_NS = 28.0
 STEP_PS = 2
 TUNING = (0.2, 0.6, 1.0)  # ends and middle of the VTUNE range
 
@@ -66,24 +68,33 @@ def fixture(code, vtune, vdd, enable="high", charge=0.0):
 
 
 def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag=""):
-    """Short transient kicked near the final amplitude; returns time and OUTP - OUTN."""
+    """Short transient kicked near the final amplitude; returns time, OUTP - OUTN and TP - TN."""
     name = f"osc_c{code}_v{vtune:g}{tag}"
     data = env.folder / f"{name}.txt"
     body = "\n".join([
         fixture(code, vtune, env.vdd, "high", kick * TANK_DIFF_F),
         ".control",
-        "save v(outp) v(outn)",
+        "save v(outp) v(outn) v(x1.tp) v(x1.tn)",
         f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
-        f"wrdata {data.name} v(outp)-v(outn)",
+        f"wrdata {data.name} v(outp)-v(outn) v(x1.tp)-v(x1.tn)",
         ".endc",
     ])
     env.run(name, body)
-    time, (value,) = read_table(data, 1)
-    return time, value
+    time, (out, tank) = read_table(data, 2)
+    return time, out, tank
 
 
 def oscillation(env, code, vtune, tag=""):
-    """Frequency in MHz and differential swing in mV over the settled part of a short run."""
-    time, value = oscillate(env, code, vtune, tag=tag)
+    """Frequency in MHz and differential output swing in mV over the settled part of a short run."""
+    time, out, _ = oscillate(env, code, vtune, tag=tag)
     start = SETTLE_NS * 1e-9
-    return frequency(time, value, start) / 1e6, swing(time, value, start) * 1e3
+    return frequency(time, out, start) / 1e6, swing(time, out, start) * 1e3
+
+
+def tank_oscillation(env, code, vtune, tag=""):
+    """Frequency in MHz and the tank's differential peak amplitude in V (its fundamental) from a short run."""
+    time, _, tank = oscillate(env, code, vtune, tag=tag)
+    start = SETTLE_NS * 1e-9
+    f_hz = frequency(time, tank, start)
+    cycles = np.floor((time[-1] - start) * f_hz)
+    return f_hz / 1e6, float(abs(fundamental(time, tank, f_hz, time[-1] - cycles / f_hz)))

@@ -1,5 +1,7 @@
 """Waveform measurements: period, peak-to-peak swing and start-up time."""
 
+import math
+
 import numpy as np
 
 
@@ -110,3 +112,22 @@ def settling_time(time, value, edge, fraction=0.9, final_cycles=20):
         raise MeasurementError("swing has not settled by the end of the run")
     reached = np.nonzero(swings >= fraction * final)[0]
     return float(ends[reached[0]] - edge)
+
+
+def fundamental(time, value, f_hz, start, points_per_cycle=256):
+    """Complex amplitude c of the component at f_hz, value ~ Re(c exp(j w t)), over whole cycles after start.
+
+    The signal is resampled on a uniform grid of whole cycles, so a large DC part does not leak in.
+    """
+    time, value = _checked(time, value)
+    if f_hz <= 0:
+        raise MeasurementError("the frequency must be positive")
+    cycles = math.floor((time[-1] - start) * f_hz + 1e-9)
+    if start < time[0] or cycles < 1:
+        raise MeasurementError("no whole cycle after start")
+    inside = (time >= start) & (time <= start + cycles / f_hz)
+    if np.count_nonzero(inside) < 8 * cycles:
+        raise MeasurementError("fewer than 8 samples a cycle")
+    grid = start + np.arange(cycles * points_per_cycle) / (points_per_cycle * f_hz)
+    samples = np.interp(grid, time, value)
+    return 2 * np.mean(samples * np.exp(-2j * math.pi * f_hz * grid))

@@ -1,0 +1,355 @@
+"""Noise block runs of the phase-noise model: poly-resistor check, core noise at the tank, tuning noise."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tacit_tank.macro import fixture
+from tacit_tank.spice import SimulationError, read_complex, retargeted
+
+BOLTZMANN = 1.380649e-23
+CELSIUS = 273.15
+SPECTRUM_PLOT = "Noise Spectral Density Curves"
+
+# poly resistors under test: sizes as used in the macro, load close to each one's own value
+RESISTORS = {
+    "rppd": ("w=0.5u l=96u", "50k"),
+    "rhigh": ("w=0.5u l=70u", "200k"),
+    "rsil": ("w=0.5u l=50u", "700"),
+}
+RESISTOR_BIAS_V = 0.4
+CHECK_HZ = 1e6
+CHECK_TEMPERATURES = (25.0, 85.0)
+
+# core bench
+FIXTURE_HENRY = "1"
+MEASURING_OHM = "200"
+FLICKER_SWEEP = "dec 10 1k 100meg"
+
+# tuning bench
+TUNING_CODE = 16
+
+
+@dataclass
+class CoreNoise:
+    frequencies: np.ndarray
+    total: np.ndarray        # S_i, A^2/Hz, one-sided, differential short-circuit current
+    core: np.ndarray
+    tail: np.ndarray
+    impedance: np.ndarray    # Z between TP and TN, ohm, complex
+    kelvin: float
+    flicker_device: str
+    flicker_corner: float    # Hz, None when the density never reaches twice its white level
+
+    @property
+    def conductance(self):
+        """S_i as an equivalent noise conductance S_i / (4 k T)."""
+        return self.total / (4 * BOLTZMANN * self.kelvin)
+
+
+@dataclass
+class TuningNoise:
+    offsets: np.ndarray
+    total: np.ndarray        # S_u, V^2/Hz, one-sided
+    source: np.ndarray       # the 1 kOhm on VTUNE
+    gate_bias: np.ndarray    # the varactor's rhigh gate-bias resistors
+    vb: np.ndarray           # everything in vco_tail
+    other: np.ndarray        # core, coil, bank, buffer, varicaps, supply and the other pins
+
+
+# ngspice output
+
+def read_raw(path):
+    """Read an ngspice ASCII rawfile of real vectors; returns plot name, vector names and a points x vectors array."""
+    lines = Path(path).read_text().splitlines()
+    fields = {}
+    for index, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    else:
+        raise SimulationError(f"{path}: no Variables section")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SimulationError(f"{path}: bad rawfile header") from error
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path}: complex data, expected real")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.strip("\t ").split("\t")
+        if len(words) < 2 or not words[0].isdigit() or int(words[0]) != len(names):
+            raise SimulationError(f"{path}: bad variable line {line!r}")
+        names.append(words[1])
+    if len(lines) <= index + 1 + count or lines[index + 1 + count].strip() != "Values:":
+        raise SimulationError(f"{path}: expected Values after {count} variables")
+
+    tokens = " ".join(lines[index + 2 + count:]).split()
+    if len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path}: expected {points} points of {count} values, found {len(tokens)} numbers")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise SimulationError(f"{path}: non-numeric value") from error
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: point indices out of order")
+    return fields.get("Plotname", ""), names, table[:, 1:]
+
+
+def analysis_kelvin(log):
+    """The temperature ngspice simulated at, from its log."""
+    found = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)}
+    if len(found) != 1:
+        raise SimulationError(f"expected one analysis temperature, found {sorted(found)}")
+    return found.pop() + CELSIUS
+
+
+def device_densities(names, table):
+    """Output noise power density (V^2/Hz) per noisy device, and the total, from a spectrum plot."""
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    if "onoise_spectrum" not in columns:
+        raise SimulationError("no onoise_spectrum in the noise plot")
+    outputs = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    prefixes = {name for name in outputs if any(other.startswith(name + "_") for other in outputs)}
+    devices = {name[len("onoise_"):]: columns[name] ** 2 for name in prefixes}
+    total = columns["onoise_spectrum"] ** 2
+    if not devices:
+        raise SimulationError("no per-device noise; the noise command needs its points-per-summary argument")
+    if not np.allclose(sum(devices.values()), total, rtol=1e-3, atol=0):
+        raise SimulationError("per-device noise does not add up to the total")
+    return devices, total
+
+
+def device_path(device):
+    """Instance path of a noise device: n.x1.xvar.x2.nr1 -> x1.xvar.x2.nr1, rvt -> rvt."""
+    kind, dot, path = device.partition(".")
+    return path if dot else kind
+
+
+def source_densities(names, table, device):
+    """Noise power density per named source of one device (sources sharing a name are added)."""
+    prefix = f"onoise_{device}_"
+    sources = {}
+    for index, name in enumerate(names):
+        if name.startswith(prefix):
+            key = name[len(prefix):]
+            sources[key] = sources.get(key, 0) + table[:, index] ** 2
+    if not sources:
+        raise SimulationError(f"no noise sources for {device}")
+    return sources
+
+
+def crossing(frequencies, ratio, level=1.0):
+    """First frequency, from the top down, below which ratio exceeds level; log-log interpolation.
+
+    None when ratio stays below level over the whole sweep.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    ratio = np.asarray(ratio, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != ratio.shape or len(frequencies) < 2:
+        raise ValueError("need two matching 1-D arrays of at least two points")
+    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0) or np.any(ratio <= 0):
+        raise ValueError("frequencies must rise and every value must be positive")
+    if ratio[-1] >= level:
+        raise ValueError("the sweep ends above the level, so it reaches no white region")
+    above = np.nonzero(ratio >= level)[0]
+    if not len(above):
+        return None
+    low = above[-1]
+    x = np.log(frequencies[low:low + 2])
+    y = np.log(ratio[low:low + 2])
+    return float(np.exp(x[0] + (np.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
+
+
+def _write_spectrum(name):
+    # after a one-point noise run the spectrum is the current plot; after a sweep the integral is
+    return ["set filetype=ascii", f"write {name}.raw"]
+
+
+def _spectrum(env, name):
+    plot, names, table = read_raw(env.folder / f"{name}.raw")
+    if plot != SPECTRUM_PLOT:
+        raise SimulationError(f"{name}.raw holds '{plot}', not the noise spectrum")
+    return names, table
+
+
+def _check_sparse(log, name):
+    if "Using SPARSE" not in log or "Using KLU" in log:
+        raise SimulationError(f"{name}: .noise must run on the Sparse solver, KLU breaks it")
+
+
+# poly resistors
+
+def resistor_deck(kelvin):
+    lines = ["* each poly resistor alone into a noiseless load", ".option sparse",
+             f"VS A 0 dc {RESISTOR_BIAS_V} ac 1"]
+    for name, (size, load) in RESISTORS.items():
+        lines += [f"X{name} A O{name} 0 {name} {size} b=0", f"RL{name} O{name} 0 {load} noisy=0"]
+
+    lines += [".control", "op"]
+    for name, (size, load) in RESISTORS.items():
+        lines += [f"let r = (v(a) - v(o{name})) * {load} / v(o{name})",
+                  f"let expected = 4 * {BOLTZMANN} * {kelvin} * r * ({load} / (r + {load}))^2",
+                  f"set r_{name} = \"$&r\"", f"set expected_{name} = \"$&expected\""]
+    for name in RESISTORS:
+        lines += [f"noise v(o{name}) vs lin 1 {CHECK_HZ:g} {CHECK_HZ:g}",
+                  "let measured = onoise_spectrum^2",
+                  f"let ratio = measured / $expected_{name}",
+                  f"echo check {name} r_ohm $r_{name} measured_v2_hz $&measured "
+                  f"expected_v2_hz $expected_{name} ratio $&ratio"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def resistor_noise_check(env, temperatures=CHECK_TEMPERATURES):
+    """Measured over expected output noise power at 1 MHz, per resistor and temperature (C)."""
+    ratios = {name: {} for name in RESISTORS}
+    for celsius in temperatures:
+        name = f"noise_resistors_{celsius:g}c"
+        bench = retargeted(env, env.vdd, celsius, name)
+        kelvin = celsius + CELSIUS
+        log = bench.run(name, resistor_deck(kelvin))
+        _check_sparse(log, name)
+        if abs(analysis_kelvin(log) - kelvin) > 1e-6:
+            raise SimulationError(f"{name}: ran at {analysis_kelvin(log) - CELSIUS:g} C")
+        for resistor, ratio in re.findall(r"^check (\w+) r_ohm \S+ measured_v2_hz \S+ expected_v2_hz \S+ ratio (\S+)",
+                                          log, re.M):
+            ratios[resistor][celsius] = float(ratio)
+        missing = [resistor for resistor in RESISTORS if celsius not in ratios[resistor]]
+        if missing:
+            raise SimulationError(f"{name}: no check line for {', '.join(missing)}")
+    return ratios
+
+
+# core noise current at the tank
+
+def core_deck(env, frequencies, tag):
+    lines = [
+        "* core and tail at their bias, tank nodes held at VDD by noiseless coils",
+        ".option sparse",
+        f"VDD VDD 0 {env.vdd}",
+        "IBIAS VDD IREF 100u",
+        "RBIAS VDD IREF 10Meg noisy=0",
+        f"VEN EN 0 {env.vdd}",
+        "XCORE VDD 0 TP TN SP SN vco_core",
+        "XTAIL VDD 0 IREF EN SP SN NB VB vco_tail",
+        f"LP TP VDD {FIXTURE_HENRY}",
+        f"LN TN VDD {FIXTURE_HENRY}",
+        f"RM TP TN {MEASURING_OHM} noisy=0",
+        "IAC TN TP dc 0 ac 1",
+        ".control",
+        "op",
+    ]
+    for index, frequency in enumerate(frequencies):
+        lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
+                  f"wrdata {tag}_z{index}.txt v(tp)-v(tn)",
+                  f"noise v(tp,tn) iac lin 1 {frequency:.9g} {frequency:.9g} 1",
+                  *_write_spectrum(f"{tag}_n{index}")]
+    lines += [f"noise v(tp,tn) iac {FLICKER_SWEEP} 1", "setplot previous", *_write_spectrum(f"{tag}_flicker"),
+              ".endc"]
+    return "\n".join(lines)
+
+
+def core_noise_current(env, frequencies):
+    """Differential short-circuit noise current of core plus tail at the tank nodes, at their DC bias.
+
+    .noise is linear about the operating point, so the switching of the core over a cycle (cyclostationary
+    noise) and the tail noise folded down from 2 f0 are left out. The flicker corner is that of one core
+    finger's drain current: where its flicker source equals its channel thermal source, found from the
+    per-device breakdown of a 1 kHz to 100 MHz sweep (both sources sit between drain and source, so they
+    reach the output through the same transfer).
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    tag = "noise_core"
+    log = env.run(tag, core_deck(env, frequencies, tag))
+    _check_sparse(log, tag)
+    kelvin = analysis_kelvin(log)
+
+    total, core, tail, impedance = [], [], [], []
+    for index, frequency in enumerate(frequencies):
+        _, (z,) = read_complex(env.folder / f"{tag}_z{index}.txt", 1)
+        names, table = _spectrum(env, f"{tag}_n{index}")
+        devices, output = device_densities(names, table)
+        paths = {device_path(device): power[0] for device, power in devices.items()}
+        if any(path in ("rm", "rbias") for path in paths):
+            raise SimulationError(f"{tag}: noisy=0 did not silence the bench resistors")
+        if any(not path.startswith(("xcore.", "xtail.")) for path in paths):
+            raise SimulationError(f"{tag}: noise from outside core and tail")
+        scale = abs(z[0]) ** 2
+        input_referred = table[0, names.index("inoise_spectrum")] ** 2
+        if not np.isclose(output[0] / scale, input_referred, rtol=1e-3):
+            raise SimulationError(f"{tag}: .ac and .noise disagree on |Z| at {frequency:g} Hz")
+        impedance.append(z[0])
+        total.append(output[0] / scale)
+        core.append(sum(power for path, power in paths.items() if path.startswith("xcore.")) / scale)
+        tail.append(sum(power for path, power in paths.items() if path.startswith("xtail.")) / scale)
+
+    names, table = _spectrum(env, f"{tag}_flicker")
+    sweep = table[:, names.index("frequency")]
+    devices, _ = device_densities(names, table)
+    fingers = sorted(device for device in devices
+                     if device_path(device).startswith("xcore.xm") and device.startswith("n."))
+    if not fingers:
+        raise SimulationError(f"{tag}: no core transistor in the noise breakdown")
+    sources = source_densities(names, table, fingers[0])
+    white = sources["idid"] + sources.get("ididedge", 0)
+    corner = crossing(sweep, sources["flicker"] / white)
+
+    return CoreNoise(frequencies, np.array(total), np.array(core), np.array(tail), np.array(impedance),
+                     kelvin, device_path(fingers[0]), corner)
+
+
+# tuning noise at baseband
+
+def tuning_deck(env, vtune, offsets, tag):
+    bench = fixture(TUNING_CODE, vtune, env.vdd, "high").splitlines()
+    bench = [line + " ac 1" if line.startswith("VVT ") else line for line in bench]
+    lines = [
+        "* the whole macro at baseband, u = (v(GP) + v(GN)) / 2 - v(VTUNE) formed by noiseless sources",
+        ".option sparse",
+        *bench,
+        "EUP U UM x1.xvar.gp 0 0.5",
+        "EUN UM UV x1.xvar.gn 0 0.5",
+        "EUV UV 0 0 vtune 1",
+        ".control",
+        "op",
+        "print v(u) v(x1.vb) v(vtune)",
+    ]
+    for index, offset in enumerate(offsets):
+        lines += [f"noise v(u) vvt lin 1 {offset:.9g} {offset:.9g} 1", *_write_spectrum(f"{tag}_n{index}")]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tuning_part(path):
+    if path == "rvt":
+        return "source"
+    if path.startswith("x1.xvar.") and path.endswith(".nr1"):
+        return "gate_bias"
+    if path.startswith("x1.xtail."):
+        return "vb"
+    return "other"
+
+
+def tuning_noise(env, vtune, offsets):
+    """Noise density of the mean gate-to-well voltage u (V^2/Hz), in total and by part, at code 16."""
+    offsets = np.asarray(offsets, dtype=float)
+    tag = f"noise_tuning_v{vtune:g}"
+    log = env.run(tag, tuning_deck(env, vtune, offsets, tag))
+    _check_sparse(log, tag)
+
+    parts = {key: np.zeros(len(offsets)) for key in ("total", "source", "gate_bias", "vb", "other")}
+    for index in range(len(offsets)):
+        names, table = _spectrum(env, f"{tag}_n{index}")
+        devices, output = device_densities(names, table)
+        parts["total"][index] = output[0]
+        for device, power in devices.items():
+            parts[tuning_part(device_path(device))][index] += power[0]
+    if not np.all(parts["source"] > 0) or not np.all(parts["gate_bias"] > 0):
+        raise SimulationError(f"{tag}: no noise from the VTUNE source or the gate-bias resistors")
+    return TuningNoise(offsets, **parts)

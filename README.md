@@ -63,24 +63,33 @@ because two of the five cells are not drawn.
 | Start-up t90 from the enable edge | at most 200 ns | 15.1 ns (85 C) | 15.9 ns | slow, 85 C | met |
 | Even-mode ratio | at most 1 | 0.52 (-20 C) | 0.53 | fast, -20 C | met |
 | Trim error at the verified code | at most 7 MHz | 1.5 MHz (code 16) | 1.6 MHz (code 8) | slow | met |
-| Tuning, lower end | at most 2400 MHz | 2384.2 MHz (85 C, 1.32 V) | 2390.4 MHz | slow, -20 C, 1.32 V | met |
-| Tuning, upper end | at least 2484 MHz | 2490.3 MHz (85 C, 1.32 V) | 2490.2 MHz | slow, 85 C, 1.08 V | met |
+| Tuning, lower end | at most 2400 MHz | 2384.3 MHz (85 C, 1.32 V) | 2390.3 MHz | slow, -20 C, 1.32 V | met |
+| Tuning, upper end | at least 2484 MHz | 2490.4 MHz (85 C, 1.32 V) | 2490.3 MHz | slow, 85 C, 1.08 V | met |
 | Buffered swing, codes 0 and 31 | at least 400 mVpp | 1269.9 mVpp (85 C) | 1101.3 mVpp | slow, 85 C | met |
 | Power | at most 16 mW | 10.15 mW | | tt | met |
 | Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1345.3 mVpp | | tt | met |
 | Function at every corner | at least 400 mVpp | 1284.4 mVpp (85 C) | 1126.2 mVpp | slow, 85 C | met |
-| Phase noise at 1 MHz | at most -110 dBc/Hz | | | | not built |
-| Model against transient | at most 1% | | | | not built |
+| Phase noise at 1 MHz (model estimate) | at most -110 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz | fast, 85 C | met |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz | fast, 85 C | missed |
+| Supply pushing, stretch | at most 20 MHz/V | 2.9 MHz/V | 2.9 MHz/V | tt | met |
+| Model against transient | at most 1% | 0.13% | 0.14% | slow | met |
 
 In the same run, the `vco` bench at tt runs at 2436.0 MHz at code 16 and 0.6 V (0.16% below 2440 MHz
 before trimming) with 1345 mVpp at the outputs, reaches 90% of its final swing 13.8 ns after the enable
 edge and draws 10.15 mW. The trim lands on codes 8, 16 and 26 at slow, tt and fast. With the code held,
-`tune` reaches at least 52.8 MHz up and 49.0 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
-by 6.3 MHz at most over temperature and supply (slow), and the steepest Kvco is 155 MHz/V. The
-series-feedback analysis agrees with `.ac` on the core within 0.53% in start-up ratio and 0.21% in
-frequency (`negr`, worst at fast, 85 C). Three budgets of the plan are missed while their rows are met,
-and stay in `signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up and 51.5 MHz down, and
-the LSB of 8 to 10 MHz.
+`tune` reaches at least 52.9 MHz up and 49.1 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
+by 6.2 MHz at most over temperature and supply (slow), and the model's steepest Kvco at the trimmed code is
+157 MHz/V (`noise`, fast, -20 C). The series-feedback analysis agrees with `.ac` on the core within
+0.53% in start-up ratio and 0.21% in frequency (`negr`, worst at fast, 85 C).
+
+The phase noise is the model's estimate (`tacit_tank/model.py`): Leeson's expression with F from `.noise`
+of the core at its bias, the loaded Q and the swing of the extracted tank, and the flicker corner taken at
+the core transistor's own, plus a line for each low-frequency noise that moves the varactor. The model
+takes every parameter from block runs at the same corner and agrees with the transistor transient within
+0.14% in frequency. The datasheet (`doc/datasheet.md`) holds the pins, the trim procedure, the results
+with their sources and the curves. The stretch noise row is missed, and four budgets of the plan are
+missed while their rows are met. All five stay in `signoff/pending`: the start-up ratio of 2.3, the reach
+of 55.5 MHz up and 51.5 MHz down, the LSB of 8 to 10 MHz and Leeson's term of -115 dBc/Hz.
 
 ## Drawn cells
 
@@ -106,7 +115,8 @@ project's LU.b and wide-metal scripts on the three GDS files, and each prints no
 ## Running it
 
 The project needs ngspice 45, xschem, the IHP SG13G2 PDK under `PDK_ROOT` (with `PDK=ihp-sg13g2`),
-Python 3 with NumPy, and `signoff`, the sign-off command installed on the machine. `signoff run` ends in
+Python 3 with NumPy (matplotlib too for `make plots`, which CI does not run), Magic and KLayout with its
+Python module, and `signoff`, the sign-off command installed on the machine. `signoff run` ends in
 one verdict line, and only SIGNOFF PASS is signed off. Until then the open items stand in
 `signoff/pending`, which CI prints.
 
@@ -119,9 +129,10 @@ make shares  # every tank block alone at tt and fast 85 C: capacitance, conducta
 make layout  # the core, the bank and the varactor drawn by their Magic scripts into build/layout/
 make rules   # the project's LU.b and wide-metal scripts on every drawn cell; any marker fails
 make png     # the pictures of the drawn cells in doc/, from their GDS
+make plots   # the datasheet's curves in doc/, from the record runs below (needs matplotlib)
 ```
 
-Three records are kept outside CI, since they take longer than it should (`benches/records.toml` adds
+These records are kept outside CI, since they take longer than it should (`benches/records.toml` adds
 their corners and benches to the sign-off configuration). Their results are in the design notes.
 
 ```
@@ -129,6 +140,9 @@ make crossings # each block's bench at the crossings: slow and cold, fast and ho
                # slow transistors with fast passives and the reverse
 make settle    # the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
 make stress    # the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
+make sweeps    # on the model: f at all 32 codes, f against VTUNE at codes 0, 16 and 31 (also at -20 C
+               # and 85 C), and phase noise from 10 kHz to 10 MHz, each checked against the transistors
+make startup   # the vco start-up run at tt, for the datasheet's picture
 ```
 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
@@ -147,13 +161,13 @@ points repeats the trim search at 25 C and 1.2 V of its process corner.
 |---|---|
 | `xschem/` | the five leaf cells; `gen_vco_bank.py` and `gen_vco_tail.py` write `vco_bank.sch` and `vco_tail.sch` through `schematic.py`, and the other three are drawn by hand |
 | `src/` | the hand-written top level and the coil model |
-| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements |
+| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements, the model (`model.py`), its block runs (`parameters.py`) and the noise runs (`noise.py`) |
 | `benches/` | the command testbenches that `signoff` runs at each corner, three plain ngspice decks for single blocks (`make bank`, `make vbnoise`, `make shares`), and the records run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | one Magic script a drawn cell, the kit's KLayout PCells read into Magic (`pcell.py`), the core's and the varactor's own extracted netlists, and the picture script |
 | `rules/` | the project's LU.b and wide-metal checks in KLayout, with their known-answer tests in `tests/test_rules.py` |
-| `tests/` | unit tests; `tests/cases/` holds the planted faults: a buffer gate on the wrong line, a core gate on the wrong line, and a bank unit's top-plate via left out |
-| `doc/` | the design review table, the design notes and the pictures of the drawn cells |
+| `tests/` | unit tests; `tests/cases/` holds the planted faults: a buffer gate on the wrong line, the coil's loss worked out from the whole inductance, a core gate on the wrong line, and a bank unit's top-plate via left out |
+| `doc/` | the datasheet, the design review table, the design notes, the datasheet's curves (drawn by `benches/plots.py`) and the pictures of the drawn cells |
 
 ## Kit notes
 

@@ -1,8 +1,9 @@
 # Design notes
 
 Failures met while building the circuit, each with its cause and the fix taken. Figures name the
-run that produced them, and all come from the schematic, since no cell is drawn yet. Where a run was
-made on a copy of the netlists and its deck is not in the project, the note says so.
+run that produced them. Those before "The drawn cells" come from the schematic, and those after it from
+the extracted core, bank and varactor unless they say otherwise. Where a run was made on a copy of the
+netlists and its deck is not in the project, the note says so.
 
 ## Series-feedback analysis 17% above the transistors
 
@@ -478,3 +479,129 @@ crossings and takes the output's peak-to-peak within each, and takes the frequen
 clean macro both figures are unchanged at tt (2435.99 MHz, 1345.3 mVpp, `signoff sim` of `vco` at tt);
 with the fault the swing reads 0 mVpp, since the two outputs are the same node voltage, and
 function_typical fails.
+
+## The model's driven runs stopped short of the swing
+
+The model (`tacit_tank/model.py`) solves the tank for the swing at which the core's negative conductance
+meets the loss, and for the frequency at which the coil's susceptance meets the capacitance of every block
+at that swing. The core with its tail, the buffer and the varactor pair are each driven at the tank nodes
+by a differential sine in their own block runs (`tacit_tank/parameters.py`), and the fundamental of each
+block's current gives its conductance and capacitance at that amplitude. The first cut drove them up to
+1.3 V differential peak, after the plan's picture of a swing that settles near one threshold per side, and
+the model found net negative conductance at every amplitude, so no steady state. A 28 ns run of the macro
+at tt (a script on a copy, not kept) showed the tank at 3.13 Vpp differential, 1.56 V peak in its
+fundamental, while the buffered outputs swing 1.35 Vpp. The followers clip, not the tank. The driven runs
+now go from 0.2 V to 2.3 V in ten steps, at 2.3 and 2.6 GHz, and the model takes each block linearly in
+frequency between the two.
+
+At tt the core's differential capacitance rises from 224.5 fF (`.ac`) to 298 fF at 1.6 V, the divider
+moving toward Cs as the large-signal Gm falls, while its conductance falls from -1.97 mS to -0.85 mS. That is
+the 4 to 5% between the small-signal and the transient frequency (R5). The varactor pair loses only 2% of
+its capacitance over the swing at 0.6 V, because its gates see the tank through the coupling capacitors.
+The `model` bench then agrees with the transient within 0.06% to 0.14% at code 16 and at the trimmed code
+at both ends of VTUNE, at all three corners (the sign-off run's `model` at tt, slow and fast), and the
+model's swing is up to 1.5% below the transient's (`noise`). The model reads 1.5 to 3.6 MHz high.
+A first version of the fundamental took the trapezoid over the samples between two window edges that
+fell between samples, and the large DC part of each block's supply current leaked into it. It now
+resamples whole cycles on a uniform grid, which moved the tt figures by up to 0.5 MHz. The
+transient's own step is part of that: with a 2 ps step the tt run reads 0.56 MHz below a 1 ps step (below).
+
+## Poly resistors make their noise in .noise
+
+Before any noise figure was trusted, each of the kit's poly resistors was run alone at 0.4 V into a
+noiseless load (ngspice's `noisy=0`) and its output noise at 1 MHz compared with 4kTR through the divider
+(`resistor_noise_check` in `tacit_tank/noise.py`). At 25 C and 85 C the measured power over the expected
+was 1.0002 for rppd, 1.0016 for rhigh and 1.0002 for rsil at tt. rhigh's excess is its own flicker noise
+at about 1 uA. The `noise` bench repeats the check at its own corner and temperature and stops if a
+resistor gives less than 0.9 or more than 1.1 of its thermal noise.
+
+## The phase-noise estimate
+
+The `noise` bench trims on the model, takes the tank's swing from a transient of that corner at the
+trimmed code and 0.6 V, and evaluates the model there for f0, the loaded Q (w C / G with the core's
+steady-state capacitance and the passive loss) and the power in the tank's loss. F is one plus the core's
+noise current at the tank nodes over the loss's own 4kTG, from `.noise` of the core and its tail at their
+DC bias with the tank nodes held by noiseless coils. The tuning terms come from one `.noise` run of the
+whole macro at baseband on the mean gate-to-well voltage of the varactor, split by device into the 1 kOhm
+VTUNE source, the varactor's gate-bias resistors, VB (everything in the tail) and the rest, each taken at
+the steepest Kvco of the range.
+
+| Corner | Q | Ps (dBm) | F (dB) | Leeson (white) | Leeson | gate bias | VTUNE | VB | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, -20 C | 11.84 | 0.66 | 4.60 | -127.4 | -114.7 | -127.2 | -128.9 | -158.0 | -114.3 |
+| tt, 85 C | 11.81 | 0.15 | 4.45 | -125.5 | -113.1 | -125.0 | -127.8 | -156.0 | -112.7 |
+| slow, -20 C | 11.84 | 0.93 | 4.78 | -127.5 | -114.5 | -129.3 | -129.2 | -161.8 | -114.3 |
+| slow, 85 C | 11.87 | 0.36 | 4.65 | -125.5 | -112.9 | -127.0 | -128.0 | -160.0 | -112.6 |
+| fast, -20 C | 11.79 | 0.17 | 4.31 | -127.1 | -114.7 | -124.9 | -128.7 | -153.7 | -114.1 |
+| fast, 85 C | 11.78 | -0.36 | 4.19 | -125.2 | -113.0 | -122.6 | -127.4 | -151.3 | -112.4 |
+
+Noise terms in dBc/Hz at 1 MHz (the sign-off run's `noise` at the three corners, -20 C and 85 C). The
+estimate is linear. The core's switching over a cycle and the tail's noise folded down from 2 f0 are not
+in `.noise`, so F is that of the core at its bias. Leeson's flicker corner is the hard part: `.noise`
+gives the core transistor's own, where its flicker density equals its channel noise (15.5 to 18.6 MHz for
+0.13 um fingers), but not how much of it the oscillator turns into phase noise. We take the device's
+corner, the pessimistic end, which puts 12.4 to 12.9 dB on the white Leeson term at 1 MHz. The row holds
+at -112.4 dBc/Hz at worst with that. The stretch row of -116 does not, and would hold if the flicker
+upconversion were a quarter of that or less.
+
+## VB's noise reaches the varactor through its gate bias
+
+`make vbnoise` took VB's noise onto the whole Kvco, 1.55 nV/sqrt(Hz) at 1 MHz at tt for a -130.7 dBc/Hz
+line at 250 MHz/V. The baseband run of the macro shows that VB reaches the varicap gates only through the
+rhigh gate-bias resistors and the gates' capacitance (a corner near 100 kHz, estimated from their values),
+so VB's share of the gate-to-well noise at 1 MHz is 0.13 nV/sqrt(Hz) at tt and its term is -151 to -162
+dBc/Hz (`noise`). Toward the VB filter's 12 kHz corner the picture turns, because the PMOS mirror of the VB
+leg brings its flicker noise. At fast the VB term is -48.0 dBc/Hz at 10 kHz, above Leeson's -53.3, and it
+stays the largest term below about 25 kHz (`make noise-curve`). Those offsets lie inside any synthesizer
+loop that would hold this VCO, so no row sees them, but a larger VB filter is the lever if one ever does.
+
+## Shorter frequency runs
+
+The short transients of `trim`, `tune`, `drive`, `negr`, `model`, `noise` and `push` ran 40 ns with the
+period taken after 20 ns. At tt and at slow, 85 C, 1.08 V, the period taken after 12, 16, 20 or 24 ns
+differs by 0.06 MHz at most and the swing by 0.05% (a script on a copy of one run, not kept), so the runs
+now stop at 28 ns and measure after 16 ns, still at least 28 cycles. The step stays at 2 ps. At tt code 16
+the step moves f as its square: 2439.03 MHz at 1 ps, 2438.46 at 2 ps, 2437.54 at 3 ps and 2436.25 at 4 ps,
+with each run taking 64, 31, 21 and 14 s. `tune` also dropped its points at 0.4 and 0.8 V, whose only
+use was a coarse Kvco that the `noise` bench now takes from the model at 0.1 V steps.
+
+## The planted fault that moves the model
+
+The second planted circuit fault (`tests/cases/coil_loss_doubled.patch`) works out each half's series
+resistance of the coil model from the whole differential inductance, 7.54 Ohm where it should be 3.77, so
+the coil's Q is 6. On a copy with the patch at fast (`signoff sim` of `negr`, `noise` and `model`), the
+start-up ratio falls to 0.99 at 85 C and 1.04 at -20 C against 2, the model's loaded Q from 11.8 to 6.1
+and its phase noise from -114.1 to -105.7 dBc/Hz at -20 C. At 85 C the model finds no start-up at code
+31 and 0.2 V, and the `noise` and `model` benches stop there with that error. A row that gives no value is
+an error to the fault stage, so the fault names `negr`'s startup_ratio, which gives a value with or
+without oscillation.
+
+## Long sweeps on the model
+
+`make sweeps` runs three records outside CI (`benches/sweep.py` through `benches/records.toml`), each
+on the model with its block runs at that corner and each checked against the transistor transient at a
+few points (extracted core, bank and varactor).
+
+f against all 32 codes at 0.6 V (`make sweep-codes`): every step lowers f, and the step runs from 6.2 to
+8.2 MHz at tt, 6.5 to 8.8 MHz at slow and 5.8 to 7.5 MHz at fast. Code 0 gives 2563.7, 2514.4 and 2615.0
+MHz, code 31 gives 2343.3, 2280.0 and 2411.2 MHz at tt, slow and fast, so 2440 MHz lies inside the bank at
+each corner with 8 codes to spare at slow and 5 at fast. The transient at codes 0, 16 and 31 agrees with
+the model within 0.10%, 0.13% and 0.10% at worst at tt, slow and fast.
+
+f against VTUNE at codes 0, 16 and 31 (`make sweep-tuning`), at the three corners and at -20 C and 85 C:
+
+| Corner | Code 16, 0.2 V | Code 16, 1.0 V | Peak Kvco, codes 0 / 16 / 31 (MHz/V) | Check |
+|---|---|---|---|---|
+| tt, 25 C | 2386.5 | 2497.4 | 163 / 147 / 135 | 0.13% |
+| tt, -20 C | 2386.2 | 2499.5 | 165 / 150 / 138 | 0.14% |
+| tt, 85 C | 2385.4 | 2493.3 | 160 / 144 / 132 | 0.09% |
+| slow, -20 C | 2332.3 | 2435.6 | 152 / 137 / 124 | 0.15% |
+| slow, 85 C | 2329.3 | 2427.3 | 146 / 131 / 118 | 0.11% |
+| fast, -20 C | 2443.3 | 2568.0 | 182 / 166 / 153 | 0.14% |
+| fast, 85 C | 2443.5 | 2562.9 | 175 / 160 / 147 | 0.09% |
+
+Frequencies in MHz; the check is the worst of the transient against the model at code 16, 0.2 V and
+1.0 V. The span shrinks toward code 31, where the bank holds more of the tank, and Kvco stays under the
+plan's 250 MHz/V everywhere. The first run stopped at fast, where code 0 at 1.0 V resonates near 2.7 GHz,
+past the model's 2.1 to 2.8 GHz band (its fixed point met 2813 MHz on the way at small swing). The `.ac`
+band and the model's now run from 1.9 to 3.0 GHz.

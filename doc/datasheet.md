@@ -1,0 +1,114 @@
+# tacit-tank datasheet
+
+tacit-tank is a 2.44 GHz differential LC voltage-controlled oscillator for the Bluetooth Low Energy band,
+delivered as a hard macro on IHP SG13G2. Each half is a common-drain Colpitts stage whose NMOS sits in an
+isolated p-well with its bulk on its own source. A 6 nH coil with a Q of 12, a lumped model in the top
+level that is not drawn, resonates with the divider, a 5-bit capacitor bank, a MOS varactor pair and the input of a
+source-follower buffer that drives the mixer's gates. The bank is trimmed once per die at test, and the
+varactor pair tunes the band from VTUNE.
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.08 V to 1.32 V | the macro holds its own decoupling |
+| VSS | supply | 0 V | |
+| IREF | input | 100 uA into the pin | must flow whenever VDD is up, so that the bias and its filters are settled before EN |
+| EN | input | 0 or VDD | high enables the core's tail and the buffer's current legs |
+| VTUNE | input | 0.2 V to 1.0 V | varactor well; a higher voltage gives a higher frequency |
+| B4 to B0 | input | 0 or VDD | trim code, B4 the MSB; a higher code gives a lower frequency |
+| OUTP, OUTN | output | about VDD - VGS | differential output into the mixer's gates |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.08 V to 1.32 V |
+| Temperature | -20 C to 85 C |
+| Process corners judged | tt (1.2 V, 25 C), slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C) |
+| VTUNE source impedance | 1 kOhm at most (the noise figures below assume 1 kOhm) |
+| Control pin source impedance | 1 kOhm at most, edges of 100 ps or slower |
+| Load | 0.3 pF from each output to VSS |
+| Coil (lumped model) | 6 nH differential, Q 12 at 2.4 GHz, centre tap to VDD through 31 Ohm |
+
+## Trim procedure
+
+The trim is run once per die at 1.2 V and 25 C with VTUNE held at 0.6 V, and the code is then stored
+outside the macro and applied to B4 to B0 in use. `tacit_tank/trim.py` holds the procedure. The tester
+passes it a function that sets a code and returns the counted frequency in MHz, so the same code runs on
+the tester and in the testbenches.
+
+1. Power the macro, let IREF flow, set VTUNE to 0.6 V and raise EN.
+2. Start from code 0. For each bit from B4 down to B0, set it, count the frequency over at least 20
+   cycles after the output has settled, and keep the bit if the frequency is still at or above 2440 MHz.
+3. The search ends on the highest code at or above 2440 MHz. Count that code and the next one up, and
+   keep whichever lies closer to 2440 MHz. If the next code does not lower the frequency, the part fails.
+4. Set the chosen code and count once more. The part fails if this reading differs from the first by
+   more than 1 MHz, or lies more than 7 MHz from 2440 MHz.
+
+The search takes six or seven counts. The bank's step is 5.8 MHz to 9.1 MHz from code to code, and the
+trim lands on codes near 8, 16 and 26 at the slow, typical and fast corners.
+
+## Results
+
+Every figure comes from `signoff run signoff/tacit-tank.toml` (the sign-off run) or from a record run
+named beside it. Extracted means the core, bank and varactor were simulated from their drawn layouts
+(capacitance only) with the tail and buffer from their schematics. Model means the figure comes from
+`tacit_tank/model.py`, whose parameters come from block runs at the same corner.
+
+| Quantity | Condition | Limit | Typical | Worst | Source, run |
+|---|---|---|---|---|---|
+| Start-up ratio (negative over loss conductance) | trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 (fast, 85 C) | extracted, `negr` |
+| Start-up ratio, 30 mismatch samples | tt, code 16 | at least 2 | 2.26 to 2.29 | 2.26 | extracted, `negr` |
+| Start-up time to 90% | from the EN edge, 1 mV seed | at most 200 ns | 15.1 ns (85 C) | 15.9 ns (slow, 85 C) | extracted, `vco` |
+| Even-mode ratio | | at most 1 | 0.52 (-20 C) | 0.53 (fast, -20 C) | extracted, `negr` |
+| Frequency at code 16, 0.6 V, untrimmed | tt | | 2436.0 MHz | | extracted, `vco` |
+| Trim error at the verified code | 1.2 V, 25 C | at most 7 MHz | 1.5 MHz (code 16) | 1.6 MHz (slow, code 8) | extracted, `trim` |
+| Tuning, lower end (trimmed code held) | both temperatures and supplies | at most 2400 MHz | 2384 MHz | 2390 MHz (slow, -20 C, 1.32 V) | extracted, `tune` |
+| Tuning, upper end (trimmed code held) | both temperatures and supplies | at least 2484 MHz | 2490 MHz | 2490 MHz (slow, 85 C, 1.08 V) | extracted, `tune` |
+| Peak Kvco | trimmed code, 0.2 V to 1.0 V | | 147 MHz/V | 157 MHz/V (fast, -20 C) | model, `noise` |
+| Buffered swing | codes 0 and 31, VTUNE 0.2 V and 1.0 V | at least 400 mVpp | 1270 mVpp (85 C) | 1101 mVpp (slow, 85 C) | extracted, `drive` |
+| Tank swing, differential peak | trimmed code, 0.6 V | | 1.56 V | 1.42 V (fast, 85 C) | extracted, `noise` |
+| Phase noise at 1 MHz | trimmed code, 0.6 V | at most -110 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz (fast, 85 C) | model (Leeson, F from `.noise`, extracted tank), `noise` |
+| Supply pushing | code 16, 0.6 V, 1.08 V to 1.32 V | | 2.9 MHz/V | 2.9 MHz/V (tt) | extracted, `push` |
+| Power | tt, steady oscillation | at most 16 mW | 10.15 mW | | extracted, `vco` |
+| Model against transient | code 16 and the trimmed code, three corners | at most 1% | 0.13% | 0.14% (slow) | model and extracted, `model` |
+
+The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so F comes from `.noise`
+of the core at its DC bias, and Leeson's flicker corner is taken at the core transistor's own (15.5 to
+18.6 MHz), which makes the estimate pessimistic at 1 MHz. Below about 25 kHz the VB bias of the varactor
+gates dominates with its mirror's flicker noise (figure below); a synthesizer's loop suppresses that range.
+
+## Curves
+
+Frequency against VTUNE at codes 0, 16 and 31 at the three corners, from the model checked against the
+transistor transient at code 16 at both ends of VTUNE within 0.15% (`make sweep-tuning`). The grey band
+is 2400 MHz to 2484 MHz.
+
+![f against VTUNE](tuning.png)
+
+Phase noise against offset at the three corners, with the terms of the worst one (`make noise-curve`).
+
+![phase noise](phase_noise.png)
+
+Start-up from the enable edge at tt, the tank's differential voltage from a 1 mV seed (`make startup`,
+extracted).
+
+![start-up](startup.png)
+
+## Layout
+
+The core, the bank and the varactor pair are drawn. The tail and the buffer are not drawn yet and are
+simulated from their schematics with estimated wire loads. The core's M1 and M2 are each split over two isolated p-wells placed M1 M2 M2 M1 about the
+tank axis, the bank's units are interleaved by weight about its centre with a dummy at each end, and the
+varactor pair is mirrored about the axis.
+
+| Cell | Area (um2) | Wiring on the tank nodes (fF) |
+|---|---|---|
+| vco_core | 14707 | 262.1 |
+| vco_bank | 4533 | 393.7 |
+| vco_varactor | 9546 | 111.8 |
+
+![vco_core](vco_core.png)
+![vco_bank](vco_bank.png)
+![vco_varactor](vco_varactor.png)
