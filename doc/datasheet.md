@@ -3,8 +3,8 @@
 tacit-tank is a 2.44 GHz differential LC voltage-controlled oscillator for the Bluetooth Low Energy band,
 delivered as a hard macro on IHP SG13G2. Each half is a common-drain Colpitts stage whose NMOS sits in an
 isolated p-well with its bulk on its own source. A 6 nH coil with a Q of 12, a lumped model in the top
-level that is not drawn, resonates with the divider, a 5-bit capacitor bank, a MOS varactor pair and the input of a
-source-follower buffer that drives the mixer's gates. The bank is trimmed once per die at test, and the
+level that is not drawn, resonates with the divider, a 5-bit capacitor bank, a MOS varactor pair and the
+input of a source-follower buffer that drives the mixer's gates. The bank is trimmed once per die at test, and the
 varactor pair tunes the band from VTUNE.
 
 ## Pins
@@ -26,8 +26,8 @@ varactor pair tunes the band from VTUNE.
 | Supply | 1.08 V to 1.32 V |
 | Temperature | -20 C to 85 C |
 | Process corners judged | tt (1.2 V, 25 C), slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C) |
-| VTUNE source impedance | 1 kOhm at most (the noise figures below assume 1 kOhm) |
-| Control pin source impedance | 1 kOhm at most, edges of 100 ps or slower |
+| VTUNE source impedance | 1 kOhm, as judged; a larger source raises the VTUNE noise term with its resistance |
+| EN and trim pins | driven through 1 kOhm with 100 ps edges, as judged |
 | Load | 0.3 pF from each output to VSS |
 | Coil (lumped model) | 6 nH differential, Q 12 at 2.4 GHz, centre tap to VDD through 31 Ohm |
 
@@ -46,8 +46,8 @@ the tester and in the testbenches.
 4. Set the chosen code and count once more. The part fails if this reading differs from the first by
    more than 1 MHz, or lies more than 7 MHz from 2440 MHz.
 
-The search takes six or seven counts. The bank's step is 5.8 MHz to 9.1 MHz from code to code, and the
-trim lands on codes near 8, 16 and 26 at the slow, typical and fast corners.
+The search takes six or seven counts. The bank's step is 5.8 MHz to 8.8 MHz from code to code (model,
+`make sweep-codes`), and the trim lands on codes 8, 16 and 26 at the slow, typical and fast corners.
 
 ## Results
 

@@ -494,17 +494,20 @@ fundamental, while the buffered outputs swing 1.35 Vpp. The followers clip, not 
 now go from 0.2 V to 2.3 V in ten steps, at 2.3 and 2.6 GHz, and the model takes each block linearly in
 frequency between the two.
 
-At tt the core's differential capacitance rises from 224.5 fF (`.ac`) to 298 fF at 1.6 V, the divider
-moving toward Cs as the large-signal Gm falls, while its conductance falls from -1.97 mS to -0.85 mS. That is
-the 4 to 5% between the small-signal and the transient frequency (R5). The varactor pair loses only 2% of
-its capacitance over the swing at 0.6 V, because its gates see the tank through the coupling capacitors.
-The `model` bench then agrees with the transient within 0.06% to 0.14% at code 16 and at the trimmed code
-at both ends of VTUNE, at all three corners (the sign-off run's `model` at tt, slow and fast), and the
-model's swing is up to 1.5% below the transient's (`noise`). The model reads 1.5 to 3.6 MHz high.
+In the sign-off run's block runs at tt (2.3 GHz drive), the core's differential capacitance rises from
+224.5 fF (`.ac`, 2.44 GHz) to 298 fF at 1.6 V, the divider moving toward Cs as the large-signal Gm falls,
+while its conductance falls from -1.97 mS to -0.85 mS. That is the 4 to 5% between the small-signal and
+the transient frequency (R5). The varactor pair loses only 2% of its capacitance over the swing at 0.6 V,
+because its gates see the tank through the coupling capacitors. The `model` bench then agrees with the
+transient within 0.06% to 0.14% at code 16 and at the trimmed code at both ends of VTUNE, at all three
+corners (the sign-off run's `model` at tt, slow and fast), and the model's swing is up to 1.5% below the
+transient's (`noise`). The model reads 1.5 to 3.6 MHz high. The transient's own step is part of that: with
+a 2 ps step the tt run reads 0.56 MHz below a 1 ps step (below).
+
 A first version of the fundamental took the trapezoid over the samples between two window edges that
-fell between samples, and the large DC part of each block's supply current leaked into it. It now
-resamples whole cycles on a uniform grid, which moved the tt figures by up to 0.5 MHz. The
-transient's own step is part of that: with a 2 ps step the tt run reads 0.56 MHz below a 1 ps step (below).
+fell between samples, so a DC part leaked into it: its unit test, a 0.7 V cosine on 1.2 V of DC, read
+0.5% low. The block currents carry large DC parts. It now resamples whole cycles on a uniform grid. With the wider `.ac` band below it moved the model's frequencies by
+up to 0.9 MHz (`make sweep-codes` before and after).
 
 ## Poly resistors make their noise in .noise
 
