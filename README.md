@@ -148,12 +148,14 @@ make startup   # the vco start-up run at tt, for the datasheet's picture
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
-`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1782 s` on eight
-cores of the build machine (the `spec` step of the whole macro 1559 s, its fault 177 s) and
-`CI wall time: 6111 s` with the run held to two of them by `taskset` (spec 5897 s), each ending in
-SIGNOFF OPEN with the items of `signoff/pending` open. The two-core run is 102 minutes, inside the 120 that
-a run may take but not by much. The `tune` bench is half of the spec step's work, and each of its 12
-points repeats the trim search at 25 C and 1.2 V of its process corner.
+`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1391 s` on eight
+cores of the build machine (the `spec` step of the whole macro 1190 s, its two faults 156 s) and
+`CI wall time: 4716 s` with the run held to two of them by `taskset` (spec 4417 s, faults 243 s). Both
+runs gave SIGNOFF PASS on `signoff/tacit-tank.toml`, `vco_core_nobox`, `vco_bank` and `vco_varactor`,
+and SIGNOFF OPEN on `vco_core`, whose LVS is a 'tool:' row of `signoff/pending`. The pending list also
+holds the missed noise stretch row and four budget misses, which `signoff` does not judge. The `tune`
+bench is the largest part of the spec step, since each of its 12 points repeats the trim search at 25 C
+and 1.2 V of its process corner.
 
 ## Layout of the project
 
