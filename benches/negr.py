@@ -9,7 +9,7 @@ from tacit_tank.bench import run
 from tacit_tank.macro import TUNING, bits, oscillation
 from tacit_tank.measure import MeasurementError
 from tacit_tank.negres import AnalysisError, crossings, even_mode, half_devices, oscillation_point, series_feedback
-from tacit_tank.spice import Environment, SimulationError, figure, read_complex
+from tacit_tank.spice import Environment, SimulationError, differential, figure, read_complex
 from tacit_tank.trim import TARGET_MHZ, TRIM_VTUNE
 
 ODD_BAND = "lin 801 1.5g 3.5g"
@@ -98,10 +98,6 @@ def odd_load(env, points):
         lines += set_load(env, code, vtune)
         lines += [f"ac {ODD_BAND}", f"wrdata load_c{code}_v{vtune:g}.txt i(vlp) i(vln)"]
     return lines
-
-
-def differential(current_p, current_n):
-    return (-current_p + current_n) / 2
 
 
 def source_voltages(env):

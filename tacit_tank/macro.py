@@ -1,7 +1,5 @@
 """The macro in its bench: supply, reference, enable, trim bits, tuning and the mixer's load."""
 
-import numpy as np
-
 from .measure import frequency, fundamental, swing
 from .spice import read_table
 
@@ -96,5 +94,4 @@ def tank_oscillation(env, code, vtune, tag=""):
     time, _, tank = oscillate(env, code, vtune, tag=tag)
     start = SETTLE_NS * 1e-9
     f_hz = frequency(time, tank, start)
-    cycles = np.floor((time[-1] - start) * f_hz)
-    return f_hz / 1e6, float(abs(fundamental(time, tank, f_hz, time[-1] - cycles / f_hz)))
+    return f_hz / 1e6, float(abs(fundamental(time, tank, f_hz, start)))

@@ -17,7 +17,7 @@ takes them at the A it solves for. Each block's wiring is in its own netlist and
 """
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -52,7 +52,6 @@ class Blocks:
     core: np.ndarray
     buffer: np.ndarray
     varactor: dict
-    small: dict = field(default_factory=dict)
 
 
 def resonance(inductance, capacitance):

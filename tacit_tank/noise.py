@@ -6,11 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tacit_tank.macro import fixture
-from tacit_tank.spice import SimulationError, read_complex, retargeted
-
-BOLTZMANN = 1.380649e-23
-CELSIUS = 273.15
+from .macro import fixture
+from .model import BOLTZMANN, KELVIN
+from .spice import SimulationError, read_complex, retargeted
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
 
 # poly resistors under test: sizes as used in the macro, load close to each one's own value
@@ -106,7 +104,7 @@ def analysis_kelvin(log):
     found = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)}
     if len(found) != 1:
         raise SimulationError(f"expected one analysis temperature, found {sorted(found)}")
-    return found.pop() + CELSIUS
+    return found.pop() + KELVIN
 
 
 def device_densities(names, table):
@@ -212,11 +210,11 @@ def resistor_noise_check(env, temperatures=CHECK_TEMPERATURES):
     for celsius in temperatures:
         name = f"noise_resistors_{celsius:g}c"
         bench = retargeted(env, env.vdd, celsius, name)
-        kelvin = celsius + CELSIUS
+        kelvin = celsius + KELVIN
         log = bench.run(name, resistor_deck(kelvin))
         _check_sparse(log, name)
         if abs(analysis_kelvin(log) - kelvin) > 1e-6:
-            raise SimulationError(f"{name}: ran at {analysis_kelvin(log) - CELSIUS:g} C")
+            raise SimulationError(f"{name}: ran at {analysis_kelvin(log) - KELVIN:g} C")
         for resistor, ratio in re.findall(r"^check (\w+) r_ohm \S+ measured_v2_hz \S+ expected_v2_hz \S+ ratio (\S+)",
                                           log, re.M):
             ratios[resistor][celsius] = float(ratio)

@@ -10,9 +10,9 @@ admittance at that swing. The model takes each driven block linearly in frequenc
 import numpy as np
 
 from .macro import LOAD, SOURCE_OHM, bits
-from .measure import MeasurementError, fundamental
+from .measure import fundamental
 from .model import Admittances, Blocks
-from .spice import read_complex, read_table
+from .spice import differential, read_complex, read_table
 
 AC_BAND = "lin 111 1.9g 3g"
 DRIVE_MHZ = (2300.0, 2600.0)
@@ -32,7 +32,7 @@ def _drive(name, plus, minus, vdd, amplitude=0.0, f_hz=None):
             f"V{name}N {minus} 0 sin({vdd} {half:.6g} {f_hz:.6g} 0 0 180)"]
 
 
-def _groups(vdd, vtunes, amplitude=0.0, f_hz=None):
+def _groups(vdd, vtunes, amplitude, f_hz):
     """Core with tail, buffer with load, and one varactor pair per VTUNE, each on its own drive."""
     lines = [
         f"VDD VDD 0 {vdd}",
@@ -68,16 +68,10 @@ def _sources(vtunes):
     return [f"{name}{side}" for name in names for side in "pn"]
 
 
-def differential(current_p, current_n):
-    """Differential current into a block driven at +v/2 and -v/2 (ngspice's source currents)."""
-    return (-current_p + current_n) / 2
-
-
-def linear_blocks(env, vtunes=VTUNE_POINTS):
-    """Coil, bank at every code, and the small-signal core, buffer and varactor: one .ac run."""
+def linear_blocks(env):
+    """Coil and bank at every code: one .ac run."""
     vdd = env.vdd
-    lines = _groups(vdd, vtunes)
-    lines += [
+    lines = [
         "* coil alone",
         "XCOIL TPL TNL VDD 0 vco_inductor",
         *_drive("COIL", "TPL", "TNL", vdd),
@@ -88,24 +82,20 @@ def linear_blocks(env, vtunes=VTUNE_POINTS):
     for name in ("B4", "B3", "B2", "B1", "B0"):
         lines += [f"V{name} {name}S 0 0", f"R{name} {name}S {name} {SOURCE_OHM}"]
 
-    sources = _sources(vtunes)
-    control = [".control", "save " + " ".join(f"i({source})" for source in sources + ["vcoilp", "vcoiln"])]
-    control += [f"ac {AC_BAND}", "wrdata ac_blocks.txt " + " ".join(f"i({source})" for source in sources),
-                "wrdata ac_coil.txt i(vcoilp) i(vcoiln)", "save i(vbankp) i(vbankn)"]
+    control = [".control", "save i(vcoilp) i(vcoiln)", f"ac {AC_BAND}", "wrdata ac_coil.txt i(vcoilp) i(vcoiln)",
+               "save i(vbankp) i(vbankn)"]
     for code in range(32):
         control += [f"alter @v{name}[dc] = {vdd * level}"
                     for name, level in zip(("b4", "b3", "b2", "b1", "b0"), bits(code))]
         control += [f"ac {AC_BAND}", f"wrdata ac_bank_{code}.txt i(vbankp) i(vbankn)"]
     env.run("model_ac", "\n".join(lines + control + [".endc"]))
 
-    freq, currents = read_complex(env.folder / "ac_blocks.txt", len(sources))
-    pairs = [differential(currents[2 * index], currents[2 * index + 1]) for index in range(len(sources) // 2)]
-    _, (coil_p, coil_n) = read_complex(env.folder / "ac_coil.txt", 2)
+    freq, (coil_p, coil_n) = read_complex(env.folder / "ac_coil.txt", 2)
     bank = {}
     for code in range(32):
         _, (bank_p, bank_n) = read_complex(env.folder / f"ac_bank_{code}.txt", 2)
         bank[code] = differential(bank_p, bank_n)
-    return freq, differential(coil_p, coil_n), bank, pairs[0], pairs[1], dict(zip(vtunes, pairs[2:]))
+    return freq, differential(coil_p, coil_n), bank
 
 
 def driven_blocks(env, vtunes=VTUNE_POINTS, amplitudes=AMPLITUDES, drive_mhz=DRIVE_MHZ):
@@ -149,7 +139,7 @@ def driven_blocks(env, vtunes=VTUNE_POINTS, amplitudes=AMPLITUDES, drive_mhz=DRI
 
 def measure_blocks(env, vtunes=VTUNE_POINTS):
     """Every block run of the model at env's corner, gathered into the model's Blocks."""
-    freq, coil, bank, core_small, buffer_small, varactor_small = linear_blocks(env, vtunes)
+    freq, coil, bank = linear_blocks(env)
     core, buffer, varactor = driven_blocks(env, vtunes)
     return Blocks(
         coil=Admittances(freq, coil),
@@ -159,6 +149,4 @@ def measure_blocks(env, vtunes=VTUNE_POINTS):
         core=core,
         buffer=buffer,
         varactor=varactor,
-        small={"core": Admittances(freq, core_small), "buffer": Admittances(freq, buffer_small),
-               **{f"varactor_{vtune:g}": Admittances(freq, value) for vtune, value in varactor_small.items()}},
     )

@@ -140,6 +140,11 @@ def read_complex(path, columns):
     return data[:, 0], [data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2] for index in range(columns)]
 
 
+def differential(current_p, current_n):
+    """Differential current into a circuit driven at +v/2 and -v/2, from ngspice's two source currents."""
+    return (-current_p + current_n) / 2
+
+
 def figure(name, value, digits=5):
     """Print one figure as signoff reads it."""
     if value is None or not np.isfinite(value):

@@ -495,8 +495,8 @@ now go from 0.2 V to 2.3 V in ten steps, at 2.3 and 2.6 GHz, and the model takes
 frequency between the two.
 
 In the sign-off run's block runs at tt (2.3 GHz drive), the core's differential capacitance rises from
-224.5 fF (`.ac`, 2.44 GHz) to 298 fF at 1.6 V, the divider moving toward Cs as the large-signal Gm falls,
-while its conductance falls from -1.97 mS to -0.85 mS. That is the 4 to 5% between the small-signal and
+219.7 fF at 0.2 V to 298 fF at 1.6 V, the divider moving toward Cs as the large-signal Gm falls, while its
+conductance falls from -1.85 mS to -0.85 mS. That is the 4 to 5% between the small-signal and
 the transient frequency (R5). The varactor pair loses only 2% of its capacitance over the swing at 0.6 V,
 because its gates see the tank through the coupling capacitors. The `model` bench then agrees with the
 transient within 0.06% to 0.14% at code 16 and at the trimmed code at both ends of VTUNE, at all three
