@@ -47,7 +47,7 @@ def estimate(env, offsets):
     power = model.signal_power(code, TRIM_VTUNE, f0, amplitude)
     core = core_noise_current(env, [f0])
     factor = noise_factor(core.total[0], env.temp, loss)
-    flicker = core.flicker_corner or 0.0
+    flicker = core.flicker_corner
 
     # every tuning term at the steepest Kvco of the range
     kvco, v_peak = peak_kvco(model, code)

@@ -39,7 +39,7 @@ class CoreNoise:
     impedance: np.ndarray    # Z between TP and TN, ohm, complex
     kelvin: float
     flicker_device: str
-    flicker_corner: float    # Hz, None when the density never reaches twice its white level
+    flicker_corner: float    # Hz, the sweep's lowest frequency when flicker never reaches the white level
 
     @property
     def conductance(self):
@@ -297,6 +297,9 @@ def core_noise_current(env, frequencies):
     sources = source_densities(names, table, fingers[0])
     white = sources["idid"] + sources.get("ididedge", 0)
     corner = crossing(sweep, sources["flicker"] / white)
+    if corner is None:
+        # flicker below the white level over the whole sweep: its lowest frequency bounds the corner
+        corner = float(sweep[0])
 
     return CoreNoise(frequencies, np.array(total), np.array(core), np.array(tail), np.array(impedance),
                      kelvin, device_path(fingers[0]), corner)
