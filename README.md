@@ -148,9 +148,10 @@ make startup   # the vco start-up run at tt, for the datasheet's picture
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
-`make test`. On clean clones of this design with an empty HOME it printed `CI wall time: 1391 s` on eight
-cores of the build machine (the `spec` step of the whole macro 1190 s, its two faults 156 s) and
-`CI wall time: 4716 s` with the run held to two of them by `taskset` (spec 4417 s, faults 243 s). Both
+`make test`. On a clean clone with an empty HOME it printed `CI wall time: 1381 s` on eight cores of the
+build machine (the `spec` step of the whole macro 1172 s, its two faults 162 s). A run of the same
+benches before the last tidy-up of the model's code, held to two of the cores by `taskset`, printed
+`CI wall time: 4716 s` (spec 4417 s, faults 243 s). Both
 runs gave SIGNOFF PASS on `signoff/tacit-tank.toml`, `vco_core_nobox`, `vco_bank` and `vco_varactor`,
 and SIGNOFF OPEN on `vco_core`, whose LVS is a 'tool:' row of `signoff/pending`. The pending list also
 holds the missed noise stretch row and four budget misses, which `signoff` does not judge. The `tune`
