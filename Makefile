@@ -11,6 +11,8 @@ CONFIG := signoff/tacit-tank.toml
 DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_bank.toml signoff/vco_varactor.toml
 # the project's own extracted netlists, for the devices Magic does not extract
 EXTRACTED := build/vco_core_extracted.spice build/vco_varactor_extracted.spice build/vco_core_nobox_negr.sp
+# what a run of the sign-off configuration reads: the netlists, the drawn cells and their extracted netlists
+SIMULATED := $(NETLISTS) $(LAYOUTS:%=build/layout/%.gds) $(EXTRACTED)
 RECORDS := benches/records.toml
 # crossings of the specification's ranges (benches/records.toml): temperature and supply of each
 CROSSINGS := slow_cold fast_hot_low ss_bcs ff_wcs
@@ -91,7 +93,7 @@ doc/%.png: build/layout/%.gds layout/png.py
 	$(PYTHON) layout/png.py $< $@
 
 # whole VCO at the typical corner
-run: netlists
+run: $(SIMULATED)
 	signoff sim $(CONFIG) vco --corner tt
 
 # vco_bank alone at tt: side-equivalent capacitance and Q at every code
@@ -125,41 +127,46 @@ $(SHARES_CORNERS:%=shares-%): shares-%: $(NETLISTS)
 # outside CI: each block's bench at the crossings, each corner at its own temperature and supply
 crossings: $(CROSSINGS:%=crossing-%)
 
-$(CROSSINGS:%=crossing-%): crossing-%: $(NETLISTS)
+$(CROSSINGS:%=crossing-%): crossing-%: $(SIMULATED)
 	signoff sim $(RECORDS) negr vco trim tune drive --corner $* --samples 0 $(AT_$*) -j 5 \
 		--out build/records/crossing-$*
 
 # outside CI: the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
-settle: $(NETLISTS)
+settle: $(SIMULATED)
 	signoff sim $(RECORDS) settle --corner slow --samples 0 --out build/records/settle
 
 # outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
-stress: $(NETLISTS)
+stress: $(SIMULATED)
 	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
 
 # outside CI: the long sweeps on the model, each checked against the transistors at a few points
 sweeps: sweep-codes sweep-tuning noise-curve
 
-sweep-codes: $(NETLISTS) $(EXTRACTED)
+sweep-codes: $(SIMULATED)
 	signoff sim $(RECORDS) sweep_codes --corner tt,slow,fast --samples 0 -j 3 --out build/records/sweep-codes
 
-sweep-tuning: $(NETLISTS) $(EXTRACTED)
+sweep-tuning: $(SIMULATED)
 	signoff sim $(RECORDS) sweep_tuning --corner tt,slow,fast --samples 0 -j 3 --out build/records/sweep-tuning
 	signoff sim $(RECORDS) sweep_tuning --corner tt,slow,fast --samples 0 --at temp=-20,85 -j 6 \
 		--out build/records/sweep-tuning-temps
 
-noise-curve: $(NETLISTS) $(EXTRACTED)
+noise-curve: $(SIMULATED)
 	signoff sim $(RECORDS) noise_curve --corner tt,slow,fast --samples 0 -j 3 --out build/records/noise-curve
 
 # outside CI: the vco start-up run at tt, for the datasheet's picture
-startup: $(NETLISTS) $(EXTRACTED)
+startup: $(SIMULATED)
 	signoff sim $(RECORDS) vco --corner tt --samples 0 --out build/records/startup
 
-# the datasheet's curves from the runs above (committed)
-plots:
+# the datasheet's curves from the runs above (committed); a record that is missing is run first
+PLOTTED := sweep-tuning noise-curve startup
+plots: $(PLOTTED:%=build/records/%/done)
 	$(PYTHON) benches/plots.py build/records doc
 
-test: netlists layout $(EXTRACTED)
+build/records/%/done: | $(SIMULATED)
+	$(MAKE) $*
+	touch $@
+
+test: $(SIMULATED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) rules
 	@status=0; for config in $(DRAWN_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; \
