@@ -1,23 +1,33 @@
 #!/usr/bin/env python3
-"""noise bench: the model's phase noise at 1 MHz offset, Leeson's term and each tuning-port term.
+"""noise bench: the model's phase noise at 1 MHz offset, Leeson's white term and every low-frequency term.
 
-The estimate is linear. ngspice has no periodic noise analysis, so F comes from .noise of the core and
-its tail at their DC bias: the core's switching over a cycle and the tail's noise folded from 2 f0 are not
-in it. Leeson's flicker corner is taken at the core transistor's own, the pessimistic end.
+The estimate is linear. ngspice has no periodic noise analysis, so F comes from .noise of the core and its
+tail at their DC bias: the core's switching over a cycle and the tail's noise folded from 2 f0 are not in it.
+Every noise that moves the frequency from baseband gives K^2 S / (2 fm^2), with K measured on the oscillating
+macro (tacit_tank.sensitivity) and S from .noise of its block at its bias. Their sum over Leeson's white term
+sets his flicker corner, so no corner is assumed. The tuning port's terms are taken at the model's steepest
+Kvco, as the varactor is what they move.
 """
 
 import numpy as np
 
 from tacit_tank.bench import run
 from tacit_tank.macro import tank_oscillation
-from tacit_tank.model import Model, ModelError, dbc, leeson, noise_factor, tuning_term
-from tacit_tank.noise import core_noise_current, resistor_noise_check, tuning_noise
+from tacit_tank.model import Model, ModelError, dbc, flicker_corner, leeson, modulation_term, noise_factor
+from tacit_tank.noise import core_noise_current, low_frequency_noise, resistor_noise_check, tuning_noise
 from tacit_tank.parameters import VTUNE_POINTS, measure_blocks
+from tacit_tank.sensitivity import measure
 from tacit_tank.spice import Environment, figure
 from tacit_tank.trim import TRIM_VTUNE, trim
 
 OFFSET_HZ = 1e6
-TUNING_PARTS = ("source", "gate_bias", "vb", "other")
+PORTS = ("core_p", "core_n", "tail_p", "tail_n", "tail", "nb", "vb", "vtune")
+# low-frequency terms: (name, port, density); tail_common is what both legs carry through NT
+LOW_FREQUENCY = (("core_p", "core_p", "core_p"), ("core_n", "core_n", "core_n"),
+                 ("tail_p", "tail_p", "tail_p"), ("tail_n", "tail_n", "tail_n"),
+                 ("nt", "tail", "tail_common"), ("nb", "nb", "nb"), ("vb", "vb", "vb"))
+TUNING_PARTS = ("source", "gate_bias", "other")
+UNITS = {"V": ("mhz_per_v", 1e6), "A": ("mhz_per_ma", 1e9)}
 
 
 def peak_kvco(model, code):
@@ -31,7 +41,7 @@ def peak_kvco(model, code):
 
 def estimate(env, offsets):
     """Every term of the phase noise at the trimmed code and 0.6 V, at each offset (linear, per Hz)."""
-    # the kit's poly resistors must make their thermal noise here, or the tuning terms read low
+    # the kit's poly resistors must make their thermal noise here, or the resistor terms read low
     for resistor, ratios in resistor_noise_check(env, (env.temp,)).items():
         if not 0.9 < ratios[env.temp] < 1.1:
             raise ModelError(f"{resistor} gives {ratios[env.temp]:.3f} of its thermal noise in .noise")
@@ -47,38 +57,54 @@ def estimate(env, offsets):
     power = model.signal_power(code, TRIM_VTUNE, f0, amplitude)
     core = core_noise_current(env, [f0])
     factor = noise_factor(core.total[0], env.temp, loss)
-    flicker = core.flicker_corner
 
-    # every tuning term at the steepest Kvco of the range
+    # sensitivities on the oscillating macro, densities at the blocks' bias
+    sensitivities = measure(env, code, TRIM_VTUNE, PORTS)
+    densities = low_frequency_noise(env, offsets)
     kvco, v_peak = peak_kvco(model, code)
     tuning = tuning_noise(env, v_peak, offsets)
+    # VB reaches the varicaps through their gate-bias filter, so its density is taken at the gates
+    density = {name: getattr(densities, name) for name in ("core_p", "core_n", "tail_p", "tail_n", "tail_common", "nb")}
+    density["vb"] = tuning.vb
 
     offsets = np.asarray(offsets, dtype=float)
-    terms = {
-        "leeson": np.array([leeson(factor, env.temp, power, f0, quality, offset, flicker) for offset in offsets]),
-        "leeson_white": np.array([leeson(factor, env.temp, power, f0, quality, offset) for offset in offsets]),
-    }
+    terms = {"leeson_white": np.array([leeson(factor, env.temp, power, f0, quality, offset) for offset in offsets])}
+    for name, port, source in LOW_FREQUENCY:
+        terms[name] = np.array([modulation_term(sensitivities[port].slope, value, offset)
+                                for value, offset in zip(density[source], offsets)])
+    terms["low_frequency"] = sum(terms[name] for name, _, _ in LOW_FREQUENCY)
+    corners = np.array([flicker_corner(white, low, offset)
+                        for white, low, offset in zip(terms["leeson_white"], terms["low_frequency"], offsets)])
+    terms["leeson"] = np.array([leeson(factor, env.temp, power, f0, quality, offset, corner)
+                                for offset, corner in zip(offsets, corners)])
     for part in TUNING_PARTS:
-        terms[part] = np.array([tuning_term(kvco, density, offset)
-                                for density, offset in zip(getattr(tuning, part), offsets)])
+        terms[part] = np.array([modulation_term(kvco, value, offset)
+                                for value, offset in zip(getattr(tuning, part), offsets)])
     terms["total"] = terms["leeson"] + sum(terms[part] for part in TUNING_PARTS)
+
     figures = {
         "code": code, "f0_mhz": f0 / 1e6, "amplitude_v": amplitude,
         "amplitude_model_v": model.steady_state(code, TRIM_VTUNE)[1], "q_load": quality,
         "ps_dbm": 10 * np.log10(power / 1e-3), "noise_factor_db": 10 * np.log10(factor),
-        "core_share": float(core.core[0] / core.total[0]), "flicker_mhz": flicker / 1e6,
+        "core_share": float(core.core[0] / core.total[0]),
         "kvco_peak_mhz_per_v": kvco / 1e6, "kvco_peak_at_v": v_peak,
+        "core_flicker_share": float(densities.core_flicker[0]), "tail_common_mismatch": densities.common_mismatch,
     }
-    return figures, offsets, terms
+    for name, sensitivity in sensitivities.items():
+        suffix, scale = UNITS[sensitivity.port.unit]
+        figures[f"k_{name}_{suffix}"] = sensitivity.slope / scale
+    return figures, offsets, terms, corners
 
 
 def main():
     env = Environment()
-    figures, _, terms = estimate(env, [OFFSET_HZ])
+    figures, _, terms, corners = estimate(env, [OFFSET_HZ])
     for name, value in figures.items():
         figure(name, value, 6)
-    names = {"leeson": "leeson", "leeson_white": "leeson_white", "source": "vtune_source",
-             "gate_bias": "gate_bias", "vb": "vb", "other": "other"}
+    figure("flicker_corner_khz", corners[0] / 1e3)
+    names = {"leeson_white": "leeson_white", "core_p": "core_p", "core_n": "core_n", "tail_p": "tail_p",
+             "tail_n": "tail_n", "nt": "nt", "nb": "nb", "vb": "vb", "low_frequency": "low_frequency",
+             "leeson": "leeson", "source": "vtune_source", "gate_bias": "gate_bias", "other": "other"}
     for key, name in names.items():
         figure(f"{name}_dbc", dbc(terms[key][0]))
     figure("pn_1mhz_dbc", dbc(terms["total"][0]))

@@ -20,7 +20,7 @@ from tacit_tank.parameters import VTUNE_POINTS, measure_blocks
 from tacit_tank.spice import Environment, figure
 from tacit_tank.trim import TRIM_VTUNE
 
-from benches.noise import TUNING_PARTS, estimate
+from benches.noise import LOW_FREQUENCY, TUNING_PARTS, estimate
 
 CODES = (0, 16, 31)
 OFFSETS_HZ = tuple(float(f"{mantissa}e{exponent}") for exponent in range(4, 7) for mantissa in (1, 2, 5)) + (1e7,)
@@ -80,12 +80,13 @@ def tuning(env):
 
 
 def noise(env):
-    figures, offsets, terms = estimate(env, OFFSETS_HZ)
+    figures, offsets, terms, corners = estimate(env, OFFSETS_HZ)
     for name, value in figures.items():
         figure(name, value, 6)
-    keys = ["total", "leeson", "leeson_white", *TUNING_PARTS]
-    rows = [[offset, *[dbc(terms[key][index]) for key in keys]] for index, offset in enumerate(offsets)]
-    write(env, "phase_noise.csv", ["offset_hz", *[f"{key}_dbc" for key in keys]], rows)
+    keys = ["total", "leeson", "leeson_white", "low_frequency", *[name for name, _, _ in LOW_FREQUENCY],
+            *TUNING_PARTS]
+    rows = [[offset, corners[index], *[dbc(terms[key][index]) for key in keys]] for index, offset in enumerate(offsets)]
+    write(env, "phase_noise.csv", ["offset_hz", "flicker_corner_hz", *[f"{key}_dbc" for key in keys]], rows)
     for offset in (1e5, 1e6, 1e7):
         figure(f"pn_{offset / 1e6:g}mhz_dbc".replace(".", "p"), dbc(terms["total"][list(offsets).index(offset)]))
 

@@ -35,7 +35,7 @@ def kick_source(charge):
             f"{KICK_WIDTH_PS:g}p 1)")
 
 
-def fixture(code, vtune, vdd, enable="high", charge=0.0):
+def fixture(code, vtune, vdd, enable="high", charge=0.0, top="tacit_tank"):
     """Bench around X1: real source impedances, the mixer's gate load and the tank's kick."""
     if enable == "high":
         en = f"VEN ENS 0 {vdd}"
@@ -58,22 +58,26 @@ def fixture(code, vtune, vdd, enable="high", charge=0.0):
     lines += [
         f"CLP OUTP 0 {LOAD}",
         f"CLN OUTN 0 {LOAD}",
-        "X1 VDD 0 IREF EN VTUNE B4 B3 B2 B1 B0 OUTP OUTN tacit_tank",
+        f"X1 VDD 0 IREF EN VTUNE B4 B3 B2 B1 B0 OUTP OUTN {top}",
     ]
     if charge:
         lines.append(kick_source(charge))
     return "\n".join(lines)
 
 
-def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag=""):
-    """Short transient kicked near the final amplitude; returns time, OUTP - OUTN and TP - TN."""
+def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag="", top="tacit_tank", extra=(), step_ps=STEP_PS):
+    """Short transient kicked near the final amplitude; returns time, OUTP - OUTN and TP - TN.
+
+    extra holds bench lines added to the fixture (subcircuits, offsets) and top the macro's subcircuit.
+    """
     name = f"osc_c{code}_v{vtune:g}{tag}"
     data = env.folder / f"{name}.txt"
     body = "\n".join([
-        fixture(code, vtune, env.vdd, "high", kick * TANK_DIFF_F),
+        fixture(code, vtune, env.vdd, "high", kick * TANK_DIFF_F, top),
+        *extra,
         ".control",
         "save v(outp) v(outn) v(x1.tp) v(x1.tn)",
-        f"tran {STEP_PS}p {stop_ns}n 0 {STEP_PS}p",
+        f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
         f"wrdata {data.name} v(outp)-v(outn) v(x1.tp)-v(x1.tn)",
         ".endc",
     ])

@@ -191,15 +191,24 @@ def leeson(noise_factor, temp_c, power_w, f0_hz, quality, offset_hz, flicker_hz=
         * (1 + flicker_hz / offset_hz)
 
 
-def tuning_term(kvco_hz_per_v, density_v2_per_hz, offset_hz):
-    """Noise to carrier ratio (linear, per Hz) of a low-frequency noise voltage on the tuning port.
+def modulation_term(sensitivity, density, offset_hz):
+    """Noise to carrier ratio (linear, per Hz) of a low-frequency noise that moves the frequency.
 
-    A one-sided voltage density S_v gives a frequency density Kvco^2 S_v, a phase density Kvco^2 S_v / fm^2,
-    and half of that in each sideband.
+    A one-sided density S (V^2/Hz or A^2/Hz) at a port whose sensitivity is K = df/dx (Hz/V or Hz/A) gives
+    a frequency density K^2 S, a phase density K^2 S / fm^2, and half of that in each sideband. It holds
+    while fm is far below f0 and below every pole between the port and the frequency, so the oscillator
+    follows x quasi-statically. On the tuning port K is Kvco.
     """
-    if density_v2_per_hz < 0 or offset_hz <= 0:
+    if density < 0 or offset_hz <= 0:
         raise ModelError("a noise density must not be negative and the offset must be positive")
-    return kvco_hz_per_v ** 2 * density_v2_per_hz / (2 * offset_hz ** 2)
+    return sensitivity ** 2 * density / (2 * offset_hz ** 2)
+
+
+def flicker_corner(white, low_frequency, offset_hz):
+    """Leeson's flicker corner that puts low_frequency on top of white at offset_hz (both linear, per Hz)."""
+    if white <= 0 or low_frequency < 0 or offset_hz <= 0:
+        raise ModelError("the white term must be positive, the low-frequency one not negative")
+    return offset_hz * low_frequency / white
 
 
 def dbc(ratio):

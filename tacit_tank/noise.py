@@ -305,6 +305,132 @@ def core_noise_current(env, frequencies):
                      kelvin, device_path(fingers[0]), corner)
 
 
+# low-frequency noise of the core halves, the tail legs and NB
+
+@dataclass
+class LowFrequencyNoise:
+    offsets: np.ndarray
+    core_p: np.ndarray       # V^2/Hz in series with M1's gates, everything in that half
+    core_n: np.ndarray
+    core_flicker: np.ndarray # flicker's share of core_p
+    tail_p: np.ndarray       # A^2/Hz of the SP leg from its own devices
+    tail_n: np.ndarray
+    tail_common: np.ndarray  # A^2/Hz in each leg from what the legs share: NT, its filter and the reference
+    common_mismatch: float   # largest relative difference of the common part between the two legs
+    nb: np.ndarray           # V^2/Hz on NB, everything in the tail
+
+
+LEGS = {"p": ("xtailt.xmt1.", "xtailt.xms1."), "n": ("xtailt.xmt2.", "xtailt.xms2.")}
+
+
+def low_frequency_deck(env, offsets, tag):
+    """The core and the tail at their DC bias, each half and leg held at the source voltages of the pair."""
+    vdd = env.vdd
+    lines = [
+        "* core halves and tail legs at the DC bias of the pair, held at its source voltages",
+        ".option sparse",
+        f"VDD VDD 0 {vdd}",
+        f"VEN EN 0 {vdd}",
+
+        "* the pair, for its source voltages",
+        "IBO VDD IREFO 100u",
+        "RBO VDD IREFO 10Meg noisy=0",
+        "XCOREO VDD 0 VDD VDD SPO SNO vco_core",
+        "XTAILO VDD 0 IREFO EN SPO SNO NBO VBO vco_tail",
+
+        "* core with its sources held; the held currents are the outputs, the gate sources the inputs",
+        f"VGP TPH 0 dc {vdd} ac 1",
+        f"VGN TNH 0 dc {vdd} ac 1",
+        "XCOREH VDD 0 TPH TNH SPH SNH vco_core",
+        "VHP SPH 0 dc 0",
+        "VHN SNH 0 dc 0",
+        "HCP OCP 0 VHP 1",
+        "HCN OCN 0 VHN 1",
+
+        "* tail with its legs held",
+        "IBT VDD IREFT dc 100u ac 1",
+        "RBT VDD IREFT 10Meg noisy=0",
+        "XTAILT VDD 0 IREFT EN SPT SNT NBT VBT vco_tail",
+        "VTP SPT 0 dc 0",
+        "VTN SNT 0 dc 0",
+        "HTP OTP 0 VTP 1",
+        "HTN OTN 0 VTN 1",
+        ".control",
+        "op",
+        'set sp = "$&v(spo)"',
+        'set sn = "$&v(sno)"',
+        "alter vhp dc = $sp",
+        "alter vtp dc = $sp",
+        "alter vhn dc = $sn",
+        "alter vtn dc = $sn",
+        "op",
+        "echo held sp $&v(sph) sn $&v(snh) tail $&v(spt) $&v(snt) pair $sp $sn",
+    ]
+    outputs = [("cp", "v(ocp) vgp"), ("cn", "v(ocn) vgn"), ("tp", "v(otp) ibt"), ("tn", "v(otn) ibt"),
+               ("nb", "v(nbt) ibt")]
+    for index, offset in enumerate(offsets):
+        for label, target in outputs:
+            lines += [f"noise {target} lin 1 {offset:.9g} {offset:.9g} 1", *_write_spectrum(f"{tag}_{label}{index}")]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def _parts(names, table, groups):
+    """Output power density of a spectrum split by device-path prefix groups; the rest goes under 'other'."""
+    devices, total = device_densities(names, table)
+    parts = {key: 0.0 for key in [*groups, "other"]}
+    for device, power in devices.items():
+        path = device_path(device)
+        key = next((key for key, prefixes in groups.items() if path.startswith(prefixes)), "other")
+        parts[key] += power[0]
+    return parts, total[0]
+
+
+def low_frequency_noise(env, offsets):
+    """Densities at each offset of what moves the oscillator's frequency from baseband, at the DC bias.
+
+    The core halves are referred to their gates, so they pair with a sensitivity to a DC offset in series with
+    the gates; the tail legs give their short-circuit current, split into each leg's own devices and the part
+    both legs share through NT.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    tag = "noise_lf"
+    log = env.run(tag, low_frequency_deck(env, offsets, tag))
+    _check_sparse(log, tag)
+    held = re.search(r"^held sp (\S+) sn (\S+) tail (\S+) (\S+) pair (\S+) (\S+)", log, re.M)
+    if not held:
+        raise SimulationError(f"{tag}: no held source voltages in the log")
+    values = [float(value) for value in held.groups()]
+    if max(values) - min(values) > 0.3 or not all(0.1 < value < env.vdd for value in values):
+        raise SimulationError(f"{tag}: held source voltages {values} are not those of the pair")
+
+    found = {key: np.zeros(len(offsets)) for key in
+             ("core_p", "core_n", "core_flicker", "tail_p", "tail_n", "tail_common", "nb")}
+    mismatch = 0.0
+    for index in range(len(offsets)):
+        for side, gate in (("p", "cp"), ("n", "cn")):
+            names, table = _spectrum(env, f"{tag}_{gate}{index}")
+            found[f"core_{side}"][index] = table[0, names.index("inoise_spectrum")] ** 2
+            if side == "p":
+                devices, output = device_densities(names, table)
+                flicker = sum(source_densities(names, table, device).get("flicker", np.zeros(1))[0]
+                              for device in devices if device.startswith("n.xcoreh."))
+                found["core_flicker"][index] = flicker / output[0]
+        common = []
+        for side in "pn":
+            names, table = _spectrum(env, f"{tag}_t{side}{index}")
+            parts, _ = _parts(names, table, {"own": LEGS[side], "tail": ("xtailt.",)})
+            found[f"tail_{side}"][index] = parts["own"]
+            common.append(parts["tail"])
+        found["tail_common"][index] = np.mean(common)
+        mismatch = max(mismatch, abs(common[0] - common[1]) / max(common))
+        names, table = _spectrum(env, f"{tag}_nb{index}")
+        found["nb"][index] = table[0, names.index("onoise_spectrum")] ** 2
+    if not np.all(found["tail_common"] > 0) or not np.all(found["core_p"] > 0):
+        raise SimulationError(f"{tag}: no noise from the tail's shared part or the core")
+    return LowFrequencyNoise(offsets, common_mismatch=mismatch, **found)
+
+
 # tuning noise at baseband
 
 def tuning_deck(env, vtune, offsets, tag):

@@ -86,9 +86,13 @@ def _instances(lines):
 
 
 def instances_of(target, body, library):
-    """Hierarchical paths (x1.xvar.xcv1) of every instance of subcircuit target reached from body."""
+    """Hierarchical paths (x1.xvar.xcv1) of every instance of subcircuit target reached from body.
+
+    Subcircuits come from the library and from body itself; the top level is what body holds outside them.
+    """
     subcircuits = {}
-    for text in library:
+    top = []
+    for text in [*library, body]:
         name = None
         for line in _logical_lines(text):
             word = line.split()[0].lower()
@@ -98,7 +102,8 @@ def instances_of(target, body, library):
                 name = None
             elif name:
                 subcircuits[name].append(line)
-    top = [line for line in _logical_lines(body) if not line.startswith(".")]
+            elif text is body and not line.startswith("."):
+                top.append(line)
 
     paths = []
 

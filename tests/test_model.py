@@ -6,7 +6,7 @@ import numpy as np
 from benches.noise import peak_kvco
 from tacit_tank.measure import MeasurementError, fundamental
 from tacit_tank.model import (Admittances, Blocks, Model, ModelError, dbc, driven, kt, leeson, noise_factor,
-                              resonance, tuning_term)
+                              flicker_corner, modulation_term, resonance)
 
 L_COIL = 6e-9
 G_COIL = 1e-3
@@ -90,11 +90,28 @@ class PhaseNoise(unittest.TestCase):
         self.assertAlmostEqual(leeson(2.0, 25.0, 2e-3, 2.44e9, 10.0, 1e6) / base, 0.5, places=9)
         self.assertAlmostEqual(leeson(2.0, 25.0, 1e-3, 2.44e9, 10.0, 1e6, flicker_hz=1e6) / base, 2.0, places=9)
 
-    def test_tuning_term_of_a_resistor(self):
+    def test_modulation_term_of_a_resistor(self):
         # 10 kOhm at 300 K on a 350 MHz/V port is about -110 dBc/Hz at 1 MHz
         density = 4 * kt(300 - 273.15) * 1e4
-        self.assertAlmostEqual(dbc(tuning_term(350e6, density, 1e6)), -109.94, delta=0.01)
-        self.assertAlmostEqual(tuning_term(350e6, density, 2e6) / tuning_term(350e6, density, 1e6), 0.25)
+        self.assertAlmostEqual(dbc(modulation_term(350e6, density, 1e6)), -109.94, delta=0.01)
+        self.assertAlmostEqual(modulation_term(350e6, density, 2e6) / modulation_term(350e6, density, 1e6), 0.25)
+
+    def test_modulation_term_of_a_current(self):
+        # 1 pA/sqrt(Hz) on a 10 MHz/mA port: 1e10^2 x 1e-24 / (2 x 1e12) = 5e-17, -163.0 dBc/Hz
+        self.assertAlmostEqual(dbc(modulation_term(1e10, 1e-24, 1e6)), -163.01, delta=0.01)
+        self.assertEqual(modulation_term(-1e10, 1e-24, 1e6), modulation_term(1e10, 1e-24, 1e6))
+
+    def test_flicker_corner(self):
+        # low-frequency terms equal to the white one at 1 MHz put the corner at 1 MHz, Leeson's factor 2
+        self.assertAlmostEqual(flicker_corner(1e-13, 1e-13, 1e6), 1e6)
+        self.assertAlmostEqual(flicker_corner(1e-13, 2.5e-14, 1e6), 2.5e5)
+        white = leeson(2.0, 25.0, 1e-3, 2.44e9, 10.0, 1e6)
+        corner = flicker_corner(white, 3 * white, 1e6)
+        self.assertAlmostEqual(leeson(2.0, 25.0, 1e-3, 2.44e9, 10.0, 1e6, corner) / white, 4.0, places=9)
+        with self.assertRaises(ModelError):
+            flicker_corner(0.0, 1e-13, 1e6)
+        with self.assertRaises(ModelError):
+            flicker_corner(1e-13, -1e-13, 1e6)
 
     def test_noise_factor(self):
         self.assertAlmostEqual(noise_factor(4 * kt(25.0) * 1e-3, 25.0, 1e-3), 2.0, places=9)
@@ -104,7 +121,7 @@ class PhaseNoise(unittest.TestCase):
         with self.assertRaises(ModelError):
             leeson(2.0, 25.0, 0.0, 2.44e9, 10.0, 1e6)
         with self.assertRaises(ModelError):
-            tuning_term(150e6, -1e-18, 1e6)
+            modulation_term(150e6, -1e-18, 1e6)
         with self.assertRaises(ModelError):
             noise_factor(1e-23, 25.0, 0.0)
         with self.assertRaises(ModelError):
