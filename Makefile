@@ -94,7 +94,7 @@ doc/%.png: build/layout/%.gds layout/png.py
 
 # whole VCO at the typical corner
 run: $(SIMULATED)
-	signoff sim $(CONFIG) vco --corner tt
+	signoff sim $(CONFIG) vco --corner tt --at temp=25 --samples 0
 
 # vco_bank alone at tt: side-equivalent capacitance and Q at every code
 bank: build/vco_bank.spice

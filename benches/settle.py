@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""settle bench: the vco start-up run out to 2 us, to show that 300 ns reaches the final amplitude."""
+"""settle bench: the vco start-up run out to 2 us, to show that the vco run reaches the final amplitude."""
 
 from tacit_tank.bench import run
 from tacit_tank.macro import KICK_END_PS
@@ -20,15 +20,15 @@ def main():
     edge = EDGE_NS * 1e-9
     short = time <= STOP_NS * 1e-9
 
-    # the 40 ns before 300 ns against the last 40 ns
+    # the 40 ns before the vco run stops against the last 40 ns
     at_stop = swing(time[short], tank[short], (STOP_NS - WINDOW_NS) * 1e-9)
     at_end = swing(time, tank, (LONG_NS - WINDOW_NS) * 1e-9)
-    figure("tank_300ns_mvpp", at_stop * 1e3)
+    figure("tank_stop_mvpp", at_stop * 1e3)
     figure("tank_2us_mvpp", at_end * 1e3)
     figure("tank_change_pct", (at_end / at_stop - 1) * 100)
-    figure("out_300ns_mvpp", swing(time[short], out[short], (STOP_NS - WINDOW_NS) * 1e-9) * 1e3)
+    figure("out_stop_mvpp", swing(time[short], out[short], (STOP_NS - WINDOW_NS) * 1e-9) * 1e3)
     figure("out_2us_mvpp", swing(time, out, (LONG_NS - WINDOW_NS) * 1e-9) * 1e3)
-    figure("t90_300ns_ns", settling_time(time[short], tank[short], edge) * 1e9)
+    figure("t90_stop_ns", settling_time(time[short], tank[short], edge) * 1e9)
     figure("t90_2us_ns", settling_time(time, tank, edge) * 1e9)
 
 

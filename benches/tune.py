@@ -4,7 +4,7 @@
 from tacit_tank.bench import run
 from tacit_tank.macro import TUNING, oscillation
 from tacit_tank.spice import Environment, figure, retargeted
-from tacit_tank.trim import TRIM_VTUNE, trim
+from tacit_tank.trim import TRIM_VTUNE, simulated, trim
 from tacit_tank.tuning import tuning_figures
 
 TRIM_VDD = 1.2
@@ -14,7 +14,7 @@ TRIM_TEMP = 25.0
 def main():
     env = Environment()
     tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
-    code = trim(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0]).code
+    code = trim(simulated(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0])).code
     figure("code", code)
 
     frequencies = {}

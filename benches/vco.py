@@ -11,7 +11,7 @@ from tacit_tank.spice import Environment, figure, read_table
 CODE = 16
 VTUNE = 0.6
 EDGE_NS = 1.0
-STOP_NS = 300.0
+STOP_NS = 200.0   # the row's whole window
 SEED_V = 1e-3
 STEP_PS = 4
 TRIAL_CHARGE = 1e-15

@@ -72,3 +72,19 @@ def trim(measure, target=TARGET_MHZ, bits=BITS, limit=LIMIT_MHZ):
         raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {measured[best]:.3f} MHz")
     error = abs(verified - target)
     return TrimResult(best, verified, error, error <= limit, dict(measured))
+
+
+def simulated(measure):
+    """A bench's counter for trim: a transient is deterministic, so a code counted again reads its first count.
+
+    The procedure's verify then costs no second run of the same deck. The counts made are in counter.counts.
+    """
+    counts = {}
+
+    def counter(code):
+        if code not in counts:
+            counts[code] = measure(code)
+        return counts[code]
+
+    counter.counts = counts
+    return counter

@@ -1,6 +1,6 @@
 import unittest
 
-from tacit_tank.trim import TrimError, trim
+from tacit_tank.trim import TrimError, simulated, trim
 
 
 def bank(f0=2580.0, step=9.0):
@@ -90,6 +90,26 @@ class BadReadings(unittest.TestCase):
 
         with self.assertRaises(TrimError):
             trim(drifting)
+
+
+class SimulatedCounter(unittest.TestCase):
+    def test_each_code_run_once(self):
+        calls = []
+
+        def run(code):
+            calls.append(code)
+            return 2580.0 - 9.0 * code
+
+        counter = simulated(run)
+        result = trim(counter)
+        self.assertEqual(result.code, 16)
+        self.assertEqual(len(calls), len(set(calls)))
+        self.assertEqual(sorted(counter.counts), sorted(calls))
+        self.assertIn(16, calls)
+
+    def test_bad_run_still_fails(self):
+        with self.assertRaises(TrimError):
+            trim(simulated(lambda code: float("nan")))
 
 
 if __name__ == "__main__":

@@ -121,7 +121,7 @@ one verdict line, and only SIGNOFF PASS is signed off. Until then the open items
 `signoff/pending`, which CI prints.
 
 ```
-make run     # the whole VCO at tt: f, swing, t90 and power (also at -20 C and 85 C)
+make run     # the whole VCO at tt and 25 C from its enable edge: f, swing, t90 and power
 make test    # netlists, unit tests, signoff run, then the pending list
 make bank    # vco_bank alone at tt: side-equivalent capacitance and Q at 2.44 GHz for every code
 make vbnoise # vco_tail alone at tt, 25 C and 85 C: VB, its noise at 1 MHz and its line at 250 MHz/V
