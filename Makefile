@@ -26,7 +26,7 @@ SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
 .PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
-	settle stress sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
+	settle stress fm-check sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
 
 all: netlists
 
@@ -138,6 +138,10 @@ settle: $(SIMULATED)
 # outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 stress: $(SIMULATED)
 	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
+
+# outside CI: a tone into a tail leg against the FM sidebands that its measured sensitivity predicts
+fm-check: $(SIMULATED)
+	signoff sim $(RECORDS) fm_check --corner tt --samples 0 --out build/records/fm-check
 
 # outside CI: the long sweeps on the model, each checked against the transistors at a few points
 sweeps: sweep-codes sweep-tuning noise-curve

@@ -131,3 +131,53 @@ def fundamental(time, value, f_hz, start, points_per_cycle=256):
     grid = start + np.arange(cycles * points_per_cycle) / (points_per_cycle * f_hz)
     samples = np.interp(grid, time, value)
     return 2 * np.mean(samples * np.exp(-2j * math.pi * f_hz * grid))
+
+
+def sideband_levels(time, value, offset_hz, start, grid_step=1e-12):
+    """Carrier frequency and the phase-modulation sidebands at +- offset_hz against the carrier (dB each).
+
+    The signal is resampled on a uniform grid over a whole number of offset periods after start, turned into
+    its analytic signal and held at unit magnitude, so amplitude modulation drops out and only the phase's
+    sidebands are left. A Blackman-Harris window keeps the carrier's skirt 92 dB down four bins away.
+    """
+    time, value = _checked(time, value)
+    if offset_hz <= 0 or grid_step <= 0:
+        raise MeasurementError("the offset and the grid step must be positive")
+    periods = math.floor((time[-1] - start) * offset_hz + 1e-9)
+    if start < time[0] or periods < 4:
+        raise MeasurementError("fewer than four offset periods after start")
+    count = int(round(periods / offset_hz / grid_step))
+    grid = start + np.arange(count) * grid_step
+    samples = np.interp(grid, time, value)
+    samples = samples - np.mean(samples)
+
+    spectrum = np.fft.fft(samples)
+    spectrum[count // 2 + 1:] = 0
+    spectrum[1:count // 2] *= 2
+    analytic = np.fft.ifft(spectrum)
+    magnitude = np.abs(analytic)
+    if np.min(magnitude) <= 1e-6 * np.max(magnitude):
+        raise MeasurementError("the signal vanishes inside the window")
+    limited = analytic / magnitude
+
+    window = _blackman_harris(count)
+    power = np.abs(np.fft.fft(limited * window)) ** 2
+    bin_hz = 1 / (count * grid_step)
+    carrier = int(np.argmax(power[:count // 2]))
+    shift = int(round(offset_hz / bin_hz))
+    if carrier - shift - 4 < 0 or carrier + shift + 4 >= count // 2:
+        raise MeasurementError("the sidebands fall outside the spectrum")
+    # each line spreads over the window's main lobe: sum the bins about it
+    def line(index):
+        return float(np.sum(power[index - 3:index + 4]))
+
+    reference = line(carrier)
+    lower = 10 * math.log10(line(carrier - shift) / reference)
+    upper = 10 * math.log10(line(carrier + shift) / reference)
+    return carrier * bin_hz, lower, upper
+
+
+def _blackman_harris(count):
+    n = np.arange(count)
+    terms = (0.35875, -0.48829, 0.14128, -0.01168)
+    return sum(a * np.cos(2 * math.pi * k * n / count) for k, a in enumerate(terms))

@@ -24,7 +24,6 @@ CHECK_TEMPERATURES = (25.0, 85.0)
 # core bench
 FIXTURE_HENRY = "1"
 MEASURING_OHM = "200"
-FLICKER_SWEEP = "dec 10 1k 100meg"
 
 # tuning bench
 TUNING_CODE = 16
@@ -38,8 +37,6 @@ class CoreNoise:
     tail: np.ndarray
     impedance: np.ndarray    # Z between TP and TN, ohm, complex
     kelvin: float
-    flicker_device: str
-    flicker_corner: float    # Hz, the sweep's lowest frequency when flicker never reaches the white level
 
     @property
     def conductance(self):
@@ -142,28 +139,6 @@ def source_densities(names, table, device):
     return sources
 
 
-def crossing(frequencies, ratio, level=1.0):
-    """First frequency, from the top down, below which ratio exceeds level; log-log interpolation.
-
-    None when ratio stays below level over the whole sweep.
-    """
-    frequencies = np.asarray(frequencies, dtype=float)
-    ratio = np.asarray(ratio, dtype=float)
-    if frequencies.ndim != 1 or frequencies.shape != ratio.shape or len(frequencies) < 2:
-        raise ValueError("need two matching 1-D arrays of at least two points")
-    if np.any(frequencies <= 0) or np.any(np.diff(frequencies) <= 0) or np.any(ratio <= 0):
-        raise ValueError("frequencies must rise and every value must be positive")
-    if ratio[-1] >= level:
-        raise ValueError("the sweep ends above the level, so it reaches no white region")
-    above = np.nonzero(ratio >= level)[0]
-    if not len(above):
-        return None
-    low = above[-1]
-    x = np.log(frequencies[low:low + 2])
-    y = np.log(ratio[low:low + 2])
-    return float(np.exp(x[0] + (np.log(level) - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
-
-
 def _write_spectrum(name):
     # after a one-point noise run the spectrum is the current plot; after a sweep the integral is
     return ["set filetype=ascii", f"write {name}.raw"]
@@ -248,8 +223,7 @@ def core_deck(env, frequencies, tag):
                   f"wrdata {tag}_z{index}.txt v(tp)-v(tn)",
                   f"noise v(tp,tn) iac lin 1 {frequency:.9g} {frequency:.9g} 1",
                   *_write_spectrum(f"{tag}_n{index}")]
-    lines += [f"noise v(tp,tn) iac {FLICKER_SWEEP} 1", "setplot previous", *_write_spectrum(f"{tag}_flicker"),
-              ".endc"]
+    lines.append(".endc")
     return "\n".join(lines)
 
 
@@ -257,10 +231,7 @@ def core_noise_current(env, frequencies):
     """Differential short-circuit noise current of core plus tail at the tank nodes, at their DC bias.
 
     .noise is linear about the operating point, so the switching of the core over a cycle (cyclostationary
-    noise) and the tail noise folded down from 2 f0 are left out. The flicker corner is that of one core
-    finger's drain current: where its flicker source equals its channel thermal source, found from the
-    per-device breakdown of a 1 kHz to 100 MHz sweep (both sources sit between drain and source, so they
-    reach the output through the same transfer).
+    noise) and the tail noise folded down from 2 f0 are left out.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     tag = "noise_core"
@@ -287,22 +258,7 @@ def core_noise_current(env, frequencies):
         core.append(sum(power for path, power in paths.items() if path.startswith("xcore.")) / scale)
         tail.append(sum(power for path, power in paths.items() if path.startswith("xtail.")) / scale)
 
-    names, table = _spectrum(env, f"{tag}_flicker")
-    sweep = table[:, names.index("frequency")]
-    devices, _ = device_densities(names, table)
-    fingers = sorted(device for device in devices
-                     if device_path(device).startswith("xcore.xm") and device.startswith("n."))
-    if not fingers:
-        raise SimulationError(f"{tag}: no core transistor in the noise breakdown")
-    sources = source_densities(names, table, fingers[0])
-    white = sources["idid"] + sources.get("ididedge", 0)
-    corner = crossing(sweep, sources["flicker"] / white)
-    if corner is None:
-        # flicker below the white level over the whole sweep: its lowest frequency bounds the corner
-        corner = float(sweep[0])
-
-    return CoreNoise(frequencies, np.array(total), np.array(core), np.array(tail), np.array(impedance),
-                     kelvin, device_path(fingers[0]), corner)
+    return CoreNoise(frequencies, np.array(total), np.array(core), np.array(tail), np.array(impedance), kelvin)
 
 
 # low-frequency noise of the core halves, the tail legs and NB
@@ -375,7 +331,7 @@ def low_frequency_deck(env, offsets, tag):
     return "\n".join(lines)
 
 
-def _parts(names, table, groups):
+def split_by_prefix(names, table, groups):
     """Output power density of a spectrum split by device-path prefix groups; the rest goes under 'other'."""
     devices, total = device_densities(names, table)
     parts = {key: 0.0 for key in [*groups, "other"]}
@@ -419,7 +375,7 @@ def low_frequency_noise(env, offsets):
         common = []
         for side in "pn":
             names, table = _spectrum(env, f"{tag}_t{side}{index}")
-            parts, _ = _parts(names, table, {"own": LEGS[side], "tail": ("xtailt.",)})
+            parts, _ = split_by_prefix(names, table, {"own": LEGS[side], "tail": ("xtailt.",)})
             found[f"tail_{side}"][index] = parts["own"]
             common.append(parts["tail"])
         found["tail_common"][index] = np.mean(common)

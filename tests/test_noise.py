@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tacit_tank.noise import analysis_kelvin, crossing, device_densities, device_path, read_raw, tuning_part
+from tacit_tank.noise import split_by_prefix, analysis_kelvin, device_densities, device_path, read_raw, tuning_part
 from tacit_tank.spice import SimulationError
 
 RAW = """Title: * t
@@ -56,27 +56,23 @@ class RawTest(unittest.TestCase):
             read_raw(self.write(RAW.replace("Flags: real", "Flags: complex")))
 
 
-class CrossingTest(unittest.TestCase):
-    def test_one_over_f(self):
-        frequencies = np.logspace(3, 8, 51)
-        self.assertAlmostEqual(crossing(frequencies, 1.7e7 / frequencies) / 1.7e7, 1.0, places=9)
-
-    def test_white_only(self):
-        self.assertIsNone(crossing([1e3, 1e6], [0.5, 0.1]))
-
-    def test_garbled_input_raises(self):
-        for frequencies, ratio in (([1e6, 1e3], [2.0, 0.5]), ([1e3, 1e6], [2.0, -1.0]),
-                                   ([1e3, 1e6], [2.0]), ([1e3, 1e6], [4.0, 2.0])):
-            with self.assertRaises(ValueError):
-                crossing(frequencies, ratio)
-
-
 class NamesTest(unittest.TestCase):
     def test_parts(self):
         self.assertEqual(tuning_part(device_path("rvt")), "source")
         self.assertEqual(tuning_part(device_path("n.x1.xvar.x2.nr1")), "gate_bias")
         self.assertEqual(tuning_part(device_path("r.x1.xvar.x4.r1")), "other")
         self.assertEqual(tuning_part(device_path("n.x1.xtail.xmpv.nsg13_lv_pmos")), "vb")
+
+    def test_leg_parts(self):
+        names = ["frequency", "onoise_n.xtailt.xmt1.nsg13_lv_nmos", "onoise_n.xtailt.xmt1.nsg13_lv_nmos_idid",
+                 "onoise_n.xtailt.xrt.nr1", "onoise_n.xtailt.xrt.nr1_body", "onoise_n.xcoreh.xm3.nsg13_lv_nmos",
+                 "onoise_n.xcoreh.xm3.nsg13_lv_nmos_idid", "onoise_spectrum"]
+        table = np.array([[1e6, 3e-12, 3e-12, 4e-12, 4e-12, 1e-12, 1e-12, np.sqrt(26e-24)]])
+        parts, total = split_by_prefix(names, table, {"own": ("xtailt.xmt1.", "xtailt.xms1."), "tail": ("xtailt.",)})
+        self.assertAlmostEqual(parts["own"] / 9e-24, 1.0)
+        self.assertAlmostEqual(parts["tail"] / 16e-24, 1.0)
+        self.assertAlmostEqual(parts["other"] / 1e-24, 1.0)
+        self.assertAlmostEqual(total / 26e-24, 1.0)
 
     def test_temperature(self):
         log = "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n" * 2
