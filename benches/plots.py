@@ -61,14 +61,17 @@ def phase_noise(records, out):
         data = table(records / "noise-curve/spec/noise_curve" / corner / "phase_noise.csv")
         axes.semilogx(data["offset_hz"], data["total_dbc"], color=COLOURS[corner], label=f"{corner}, total")
         if corner == "fast":
-            axes.semilogx(data["offset_hz"], data["leeson_dbc"], "--", color=COLOURS[corner], label="fast, Leeson")
-            axes.semilogx(data["offset_hz"], data["gate_bias_dbc"], ":", color=COLOURS[corner],
-                          label="fast, gate bias")
-            axes.semilogx(data["offset_hz"], data["vb_dbc"], "-.", color=COLOURS[corner], label="fast, VB")
+            for key, style, label in (("leeson_white", "--", "Leeson, white"), ("nt", "-.", "tail through NT"),
+                                      ("gate_bias", ":", "varactor gate bias"), ("source", (0, (1, 3)), "VTUNE source"),
+                                      ("vb", (0, (5, 2, 1, 2)), "VB")):
+                axes.semilogx(data["offset_hz"], data[f"{key}_dbc"], linestyle=style, color=COLOURS[corner],
+                              linewidth=0.9, label=f"fast, {label}")
     axes.plot([1e6], [-110], "kv", label="limit at 1 MHz")
+    axes.plot([1e6], [-116], "k^", label="stretch at 1 MHz")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
-    axes.set_title("Phase noise (model estimate, Leeson with F from .noise)", fontsize=9)
+    axes.set_title("Phase noise (model estimate: Leeson's white term, measured low-frequency terms, "
+                   "tuning port)", fontsize=8)
     axes.legend(fontsize=6)
     axes.grid(alpha=0.3, which="both")
     save(figure, out / "phase_noise.png")
