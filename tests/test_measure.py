@@ -2,7 +2,7 @@ import unittest
 
 import numpy as np
 
-from tacit_tank.measure import MeasurementError, frequency, period, settling_time, swing
+from tacit_tank.measure import MeasurementError, frequency, period, settling_time, sideband_levels, swing
 
 
 def sine(f=2.44e9, amplitude=0.3, stop=40e-9, step=5e-12, phase=0.3):
@@ -101,3 +101,47 @@ class Settling(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Sidebands(unittest.TestCase):
+    @staticmethod
+    def modulated(beta, am=0.0, fc=2.4381e9, fm=10e6, stop=1.05e-6, step=3e-12):
+        time = np.arange(0.0, stop, step)
+        phase = 2 * np.pi * fc * time + beta * np.sin(2 * np.pi * fm * time)
+        return time, 1.5 * np.sin(phase) * (1 + am * np.cos(2 * np.pi * fm * time))
+
+    def test_known_phase_modulation(self):
+        # beta = 0.02 rad puts each first sideband at 20 log10(0.01) = -40 dBc
+        time, value = self.modulated(0.02)
+        carrier, lower, upper = sideband_levels(time, value, 10e6, 40e-9)
+        self.assertAlmostEqual(carrier / 1e6, 2438.0, delta=1.0)
+        self.assertAlmostEqual(lower, -40.0, delta=0.05)
+        self.assertAlmostEqual(upper, -40.0, delta=0.05)
+
+    def test_double_deviation_is_six_db_up(self):
+        time, value = self.modulated(0.04)
+        _, lower, upper = sideband_levels(time, value, 10e6, 40e-9)
+        self.assertAlmostEqual(lower, -33.98, delta=0.05)
+        self.assertAlmostEqual(upper, -33.98, delta=0.05)
+
+    def test_amplitude_modulation_drops_out(self):
+        time, value = self.modulated(0.02, am=0.1)
+        _, lower, upper = sideband_levels(time, value, 10e6, 40e-9)
+        self.assertAlmostEqual(lower, -40.0, delta=0.05)
+        self.assertAlmostEqual(upper, -40.0, delta=0.05)
+
+    def test_pure_carrier_floor(self):
+        time, value = self.modulated(0.0)
+        _, lower, upper = sideband_levels(time, value, 10e6, 40e-9)
+        self.assertLess(max(lower, upper), -90.0)
+
+    def test_too_short_or_garbled(self):
+        time, value = self.modulated(0.02, stop=0.3e-6)
+        with self.assertRaises(MeasurementError):
+            sideband_levels(time, value, 10e6, 40e-9)
+        time, value = self.modulated(0.02)
+        value[1000] = np.nan
+        with self.assertRaises(MeasurementError):
+            sideband_levels(time, value, 10e6, 40e-9)
+        with self.assertRaises(MeasurementError):
+            sideband_levels(time, np.zeros_like(time), 10e6, 40e-9)
