@@ -24,7 +24,7 @@ SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
 .PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
-	settle stress sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
+	settle stress isf isf-plot sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
 
 all: netlists
 
@@ -137,6 +137,10 @@ settle: $(NETLISTS)
 stress: $(NETLISTS)
 	signoff sim $(RECORDS) stress --corner fast,slow --samples 0 --out build/records/stress
 
+# outside CI: the impulse sensitivity of TP and SP at tt and 25 C, and the white phase noise from it
+isf: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) isf --corner tt --samples 0 --out build/records/isf
+
 # outside CI: the long sweeps on the model, each checked against the transistors at a few points
 sweeps: sweep-codes sweep-tuning noise-curve
 
@@ -158,6 +162,10 @@ startup: $(NETLISTS) $(EXTRACTED)
 # the datasheet's curves from the runs above (committed)
 plots:
 	$(PYTHON) benches/plots.py build/records doc
+
+# doc/isf.png alone, from `make isf`
+isf-plot:
+	$(PYTHON) benches/plots.py build/records doc isf
 
 test: netlists layout $(EXTRACTED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
