@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The datasheet's curves, drawn from the record runs under build/records into doc/.
 
-    python3 benches/plots.py build/records doc
+    python3 benches/plots.py build/records doc [CURVE...]
 """
 
 import csv
@@ -28,7 +28,13 @@ def table(path):
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"plots: {path} holds no rows")
-    return {key: np.array([float(row[key]) for row in rows]) for key in rows[0]}
+    columns = {}
+    for key in rows[0]:
+        try:
+            columns[key] = np.array([float(row[key]) for row in rows])
+        except ValueError:
+            columns[key] = np.array([row[key] for row in rows])
+    return columns
 
 
 def save(figure, path):
@@ -89,10 +95,41 @@ def start_up(records, out):
     save(figure, out / "startup.png")
 
 
+def isf(records, out):
+    folder = records / "isf/spec/isf/tt"
+    points = table(folder / "isf.csv")
+    cycle = table(folder / "isf_cycle.csv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    tank = cycle["tank_v"] / np.max(np.abs(cycle["tank_v"]))
+    axes.plot(cycle["phase_deg"], 0.4 * tank, color="0.75", linewidth=1, label="TP - TN (scaled)")
+    for node, colour in (("tp", "tab:green"), ("sp", "tab:blue")):
+        keep = points["node"] == node
+        phase = points["phase_deg"][keep]
+        axes.plot(phase, points["gamma"][keep], "o-", color=colour, markersize=4, label=f"{node.upper()}")
+        axes.plot(phase, points["gamma_double"][keep], "x", color=colour, markersize=5,
+                  label=f"{node.upper()}, twice the charge")
+        failed = keep & (points["passed"] == 0)
+        if failed.any():
+            axes.plot(points["phase_deg"][failed], points["gamma"][failed], "s", mfc="none", color="tab:red",
+                      markersize=9, label="failed")
+    axes.plot(cycle["phase_deg"], cycle["gamma_sp"] * cycle["modulation"], "--", color="tab:blue",
+              label="SP, times the core's noise modulation")
+    axes.axhline(0, color="0.5", linewidth=0.5)
+    axes.set_xlim(0, 360)
+    axes.set_xticks(range(0, 361, 45))
+    axes.set_xlabel("phase after the rising zero crossing of TP - TN (deg)")
+    axes.set_ylabel("Gamma")
+    axes.set_title("Impulse sensitivity at tt, code 16, 0.6 V (transistors, extracted core)", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    save(figure, out / "isf.png")
+
+
+CURVES = {"tuning": tuning, "phase_noise": phase_noise, "startup": start_up, "isf": isf}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RECORDS_DIR OUT_DIR")
+    if len(sys.argv) < 3 or any(name not in CURVES for name in sys.argv[3:]):
+        sys.exit(f"usage: plots.py RECORDS_DIR OUT_DIR [{' '.join(CURVES)}]")
     records, out = Path(sys.argv[1]), Path(sys.argv[2])
-    tuning(records, out)
-    phase_noise(records, out)
-    start_up(records, out)
+    for name in sys.argv[3:] or CURVES:
+        CURVES[name](records, out)
