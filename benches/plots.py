@@ -105,7 +105,9 @@ def isf(records, out):
     for node, colour in (("tp", "tab:green"), ("sp", "tab:blue")):
         keep = points["node"] == node
         phase = points["phase_deg"][keep]
-        axes.plot(phase, points["gamma"][keep], "o-", color=colour, markersize=4, label=f"{node.upper()}")
+        closed = np.append(points["gamma"][keep], points["gamma"][keep][0])
+        axes.plot(np.append(phase, 360), closed, "-", color=colour)
+        axes.plot(phase, points["gamma"][keep], "o", color=colour, markersize=4, label=f"{node.upper()}")
         axes.plot(phase, points["gamma_double"][keep], "x", color=colour, markersize=5,
                   label=f"{node.upper()}, twice the charge")
         failed = keep & (points["passed"] == 0)
@@ -120,7 +122,9 @@ def isf(records, out):
     axes.set_xlabel("phase after the rising zero crossing of TP - TN (deg)")
     axes.set_ylabel("Gamma")
     axes.set_title("Impulse sensitivity at tt, code 16, 0.6 V (transistors, extracted core)", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
+    low, high = axes.get_ylim()
+    axes.set_ylim(low - 0.6 * (high - low), high)
+    axes.legend(fontsize=6, ncol=2, loc="lower right")
     axes.grid(alpha=0.3)
     save(figure, out / "isf.png")
 
