@@ -96,6 +96,12 @@ extracted).
 
 ![start-up](startup.png)
 
+Impulse sensitivity of TP and SP against phase at tt, code 16 and 0.6 V, from charge kicks at 16 phases
+and two sizes (`make isf`, extracted). Its white phase-noise term at 1 MHz is -124.3 dBc/Hz with the core
+at its bias and -125.4 dBc/Hz with the core's noise modulated over the cycle, against Leeson's -126.5.
+
+![impulse sensitivity](isf.png)
+
 ## Layout
 
 The core, the bank and the varactor pair are drawn. The tail and the buffer are not drawn yet and are

@@ -608,3 +608,101 @@ Frequencies in MHz; the check is the worst of the transient against the model at
 plan's 250 MHz/V everywhere. The first run stopped at fast, where code 0 at 1.0 V resonates near 2.7 GHz,
 past the model's 2.1 to 2.8 GHz band (its fixed point met 2813 MHz on the way at small swing). The `.ac`
 band and the model's now run from 1.9 to 3.0 GHz.
+
+## Impulse sensitivity of the tank and source nodes
+
+Leeson's expression takes F from `.noise` at the DC bias, so it cannot tell when in the cycle the core
+adds its noise. The `isf` record (`make isf`, outside CI) measures the impulse sensitivity function of TP
+and SP instead, on the macro at tt, 25 C, code 16 and 0.6 V. The core, the bank and the varactor come from
+their extracted netlists and the tail and the buffer from their schematics, as in the sign-off run.
+
+The macro starts as every bench starts it (`tacit_tank/macro.py`). A first run finds the reference cycle,
+the first rising zero crossing of TP - TN after 16 ns at 2438.5 MHz. It also checks that the swing has
+settled: the ten cycles before that crossing and the last ten of the 31 ns run differ by 0.69%, inside
+the 1% the bench allows. A bench current source then puts a 4 ps pulse (1 ps edges) into TP, or into SP,
+at one of 16 phases spread evenly over the reference cycle. Each kick is run at two sizes, 0.25% and 0.5%
+of the node's charge swing, and every run is compared with one unkicked run of the same step (2 ps) and
+length. The lasting shift is the mean delay of all zero crossings of TP - TN from 7 ns after the reference
+cycle to the end of the run, by which time the swing disturbed by the kick has recovered. We take
+
+    Gamma = 2 pi f0 (-delta_t) q_max / delta_q,    q_max = C_node V_peak
+
+so a kick that brings the crossings earlier reads positive, and a lone LC tank kicked at its rising zero
+crossing reads +1. C_node is the charge of the kick over the step it leaves on its node at the end of the
+pulse, averaged over all kicks, and V_peak is half the node's peak-to-peak swing.
+
+Every kicked run carries the pulses of all 16 phases into both nodes, all of zero charge except its own,
+and so does the unkicked run. ngspice breaks its time step at every edge of a pulse source, and a run
+with sixteen empty pulses read 43 fs from one without any (a script on a copy, not kept), about as much
+as the shift of a small kick.
+With the same breakpoints in every run, the two kick sizes agree within 0.13% of the node's largest
+|Gamma| at every phase (the bench fails a point beyond 2%), and the shift moves by at most 0.13% between
+the first and second half of the measured crossings (the bench fails a point beyond 1%). No point failed.
+
+| Node | C_node | V_peak | q_max | Kicks | Gamma_rms | Gamma_dc | Largest Gamma |
+|---|---|---|---|---|---|---|---|
+| TP | 1.063 pF | 0.784 V | 0.834 pC | 2.16 and 4.31 fC | 0.291 | -0.021 | -0.445 at 135 deg |
+| SP | 1.704 pF | 0.372 V | 0.634 pC | 1.58 and 3.16 fC | 0.083 | -0.026 | -0.160 at 157.5 deg |
+
+Phases are counted from the rising zero crossing of TP - TN, where TP is rising. A lone tank would give
+TP half a cosine (TP carries half of the differential charge), with its negative peak at 180 deg. TP's
+ISF comes about 45 deg earlier than that, because a kick near the top of the swing also changes the
+amplitude, and the frequency falls with a larger swing while it recovers. After a kick at 90 deg the
+crossings keep moving for a few nanoseconds, which is why the bench measures from 7 ns on. SP reaches the
+tank only through the divider, so its ISF is about a third of TP's.
+
+### White phase noise from the ISF
+
+A white noise current of one-sided density S_i into a node with ISF Gamma gives
+
+    L(fm) = Gamma_rms^2 S_i / (2 q_max^2 (2 pi fm)^2)
+
+The phase density is Gamma_rms^2 S_i / (q_max (2 pi fm))^2, and L is half of it. Note that q_max cancels,
+since Gamma scales with it. For a lone LC tank whose only noise is its loss 4kT/R, Gamma is a sine
+(Gamma_rms^2 = 1/2) and q_max = C V0, and this gives kT / (R C^2 V0^2 (2 pi fm)^2). That is exactly
+Leeson's 2kT/Ps (f0 / (2 Q fm))^2 with F = 1, Ps = V0^2 / 2R and Q = 2 pi f0 R C ("Circuit Techniques of
+the Voltage-Controlled Oscillator", Section 3 (2), eq. 3-3), which `tests/test_isf.py` checks.
+
+Each source goes through the ISF of the node where it is injected. The N side is taken as the mirror of
+the P side, with the same Gamma_rms and the same density.
+
+| Source | Node, ISF | Density, each side | L at 1 MHz |
+|---|---|---|---|
+| Tank loss: coil, bank, varactor and buffer (model's G at the swing) | TP and TN, Gamma_TP | 4kT (2 G) = 3.01e-23 A^2/Hz | -130.3 dBc/Hz |
+| Core (channel noise and p-well taps), at the DC bias | SP and SN, Gamma_SP | 4.53e-22 A^2/Hz | -127.1 dBc/Hz |
+| Core channel noise, modulated over the cycle | SP and SN, Gamma_SP times the modulation | 4.53e-22 A^2/Hz at the DC bias | -129.6 dBc/Hz |
+| Tail legs, at the DC bias | SP and SN, Gamma_SP | 2.02e-22 A^2/Hz | -130.6 dBc/Hz |
+| Total, core at the DC bias | | | -124.3 dBc/Hz |
+| Total, core modulated | | | -125.4 dBc/Hz |
+
+The core's and the tail's densities come from `.noise` at 2440.2 MHz with both gates tied to VDD and each
+source node shorted to ground through a meter, so each device's noise is read where it is injected
+(`side_noise` in `tacit_tank/isf.py`). The noise-modulating function is the square root of one core
+finger's drain noise at the gate-source and drain-source voltages of the reference cycle, at 64 phases,
+over the same finger's noise at the DC bias, each from `.noise` of that finger alone (`channel_noise`).
+Its rms is 1.19, since the finger goes into triode near the top of the swing and makes more noise there
+than at its bias. But it conducts while Gamma_SP is small, so the modulated ISF has an rms of 0.062
+against 0.083.
+
+In the same record, Leeson's white term is -126.5 dBc/Hz (F 4.53 dB, Q 11.82, Ps 0.45 dBm, the `noise`
+bench's figures at tt) and -131.0 dBc/Hz with F = 1. The tank's own term agrees with Leeson's F = 1 within
+0.7 dB. The ISF puts the whole white term 1.1 dB (core modulated) to 2.2 dB (core at its bias) above
+Leeson's, mostly because the source nodes carry the core's and the tail's noise with a larger weight than
+`.noise` at the DC bias gives them at the tank. At tt it stays inside the plan's -124 dBc/Hz for the
+white term, by 0.25 dB with the core at its bias. The worst corner was not run, but Leeson's white term is
+1.3 dB worse at fast, 85 C than at tt, so the ISF estimate there is likely to be above -124 dBc/Hz.
+
+The estimate leaves out the following:
+
+- The tail's noise is taken at its DC-bias density over the whole cycle, although SP swings its drain.
+- The modulation is quasi-static, from one finger's `.noise` at each operating point, with no
+  non-quasi-static or induced gate noise and no correlation between the finger's sources.
+- The tank's loss is stationary at the model's conductance, although the varactor's and the buffer's
+  loss move over the cycle.
+- TN and SN are not kicked. Their ISF is taken as the mirror of TP's and SP's.
+- Sixteen phases resolve Gamma up to its seventh harmonic, and higher ones alias into the rms.
+- Only the white term is formed. Gamma_dc is small at both nodes (-0.021 at TP, -0.026 at SP), so the
+  core's flicker noise should convert weakly, but no flicker term is computed here.
+
+`make isf` ran 72 ngspice runs, two at a time, in 19 min 14 s on a shared eight-core machine.
+`make isf-plot` draws `doc/isf.png` from the record.
