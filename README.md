@@ -143,6 +143,8 @@ make stress    # the largest device voltages in the start-up run at fast (85 C, 
 make sweeps    # on the model: f at all 32 codes, f against VTUNE at codes 0, 16 and 31 (also at -20 C
                # and 85 C), and phase noise from 10 kHz to 10 MHz, each checked against the transistors
 make startup   # the vco start-up run at tt, for the datasheet's picture
+make isf       # impulse sensitivity of TP and SP at tt from kicked transients, and the white phase noise
+               # from it beside Leeson's (about 20 minutes, two runs at a time); make isf-plot draws it
 ```
 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
