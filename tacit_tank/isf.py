@@ -1,10 +1,4 @@
-"""Impulse sensitivity of the oscillator's nodes from kicked transients, and the phase noise it predicts.
-
-A short charge pulse into a node at a known phase of the settled cycle leaves a lasting shift in the zero
-crossings of TP - TN. We take Gamma = 2 pi f0 (-delta_t) q_max / delta_q, so a kick that brings the
-crossings earlier (a phase advance) reads positive, and a lone LC tank kicked at its own rising zero
-crossing reads +1.
-"""
+"""Impulse sensitivity of the oscillator's nodes from kicked transients, and the phase noise it predicts."""
 
 import math
 import re
@@ -134,7 +128,11 @@ def node_step(reference, kicked, at):
 # Gamma and its moments
 
 def gamma(delay_s, f0_hz, q_max, charge):
-    """Gamma from the lasting delay of the crossings after a kick of charge (C) into a node of swing q_max."""
+    """Gamma from the lasting delay of the crossings after a kick of charge (C) into a node of swing q_max.
+
+    Gamma = 2 pi f0 (-delay) q_max / charge, so a kick that brings the crossings earlier (a phase advance)
+    reads positive, and a lone LC tank kicked at its own rising zero crossing reads +1.
+    """
     values = np.array([delay_s, f0_hz, q_max, charge], dtype=float)
     if not np.all(np.isfinite(values)):
         raise MeasurementError("Gamma needs a finite delay, frequency, charge swing and charge")
