@@ -26,7 +26,7 @@ SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
 .PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
-	settle stress fm-check sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
+	settle stress fm-check isf isf-plot sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
 
 all: netlists
 
@@ -143,6 +143,10 @@ stress: $(SIMULATED)
 fm-check: $(SIMULATED)
 	signoff sim $(RECORDS) fm_check --corner tt --samples 0 --out build/records/fm-check
 
+# outside CI: the impulse sensitivity of TP and SP at tt and 25 C, and the white phase noise from it
+isf: $(SIMULATED)
+	signoff sim $(RECORDS) isf --corner tt --samples 0 --out build/records/isf
+
 # outside CI: the long sweeps on the model, each checked against the transistors at a few points
 sweeps: sweep-codes sweep-tuning noise-curve
 
@@ -162,13 +166,17 @@ startup: $(SIMULATED)
 	signoff sim $(RECORDS) vco --corner tt --samples 0 --out build/records/startup
 
 # the datasheet's curves from the runs above (committed); a record that is missing is run first
-PLOTTED := sweep-tuning noise-curve startup
+PLOTTED := sweep-tuning noise-curve startup isf
 plots: $(PLOTTED:%=build/records/%/done)
 	$(PYTHON) benches/plots.py build/records doc
 
 build/records/%/done: | $(SIMULATED)
 	$(MAKE) $*
 	touch $@
+
+# doc/isf.png alone, from `make isf`
+isf-plot: build/records/isf/done
+	$(PYTHON) benches/plots.py build/records doc isf
 
 test: $(SIMULATED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
