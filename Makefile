@@ -77,7 +77,8 @@ build/vco_varactor_extracted.spice: build/layout/vco_varactor.gds build/vco_vara
 	cd build/wiring/vco_varactor && magic -dnull -noconsole -rcfile $(MAGICRC) \
 		../../../layout/vco_varactor_wiring.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/vco_varactor_netlist.py merge build/wiring/vco_varactor/vco_varactor_full.spice \
-		build/wiring/vco_varactor/varicap_alone.spice build/vco_varactor.spice $@
+		build/wiring/vco_varactor/vco_varactor.ext build/wiring/vco_varactor/varicap_alone.spice \
+		build/vco_varactor.spice $@
 
 # the project's own LU.b and wide-metal scripts on every drawn cell; any marker fails
 rules: $(LAYOUTS:%=build/layout/%.gds)

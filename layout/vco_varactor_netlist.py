@@ -67,18 +67,38 @@ def varicap_nets(devices, capacitors):
     return names
 
 
-def merge(full, alone, schematic, out):
+def resistor_bodies(ext):
+    # Magic's .ext lists the substrate, the body and the two ends of each rhigh
+    bodies = {}
+    for line in open(ext):
+        if line.startswith("device rsubckt rhigh "):
+            _, body, first, second = re.findall(r'"([^"]*)"', line)[:4]
+            bodies[body] = (first, second)
+    return bodies
+
+
+def merge(full, ext, alone, schematic, out):
     _, devices, capacitors = read(full)
+    bodies = resistor_bodies(ext)
     _, alone_devices, alone_capacitors = read(alone)
     ports, schematic_devices, _ = read(schematic)
     varicaps = [words for words in schematic_devices if model(words) == VARICAP_MODEL]
 
-    # Capacitance on unnamed nets belongs to the devices: the resistor bodies, which the rhigh model
-    # already holds, and the varicap's own taps.
+    # Each resistor body is a net of its own here. The rhigh model holds the body's capacitance to the
+    # substrate, so that comes off, but not what the body couples to other nets (its neighbours, the
+    # gate strip, the tank plates), which goes half to each end as the model places its own.
+    # Capacitance on any other unnamed net (the varicap's taps) belongs to its device.
     wiring = defaultdict(float)
     for a, b, value in capacitors:
-        if a in NAMED and b in NAMED and a != b:
-            wiring[tuple(sorted((a, b)))] += value
+        if "VSS" in (a, b) and (a in bodies or b in bodies):
+            continue
+        ends_a = bodies.get(a, (a,))
+        ends_b = bodies.get(b, (b,))
+        share = value / (len(ends_a) * len(ends_b))
+        for end_a in ends_a:
+            for end_b in ends_b:
+                if end_a in NAMED and end_b in NAMED and end_a != end_b:
+                    wiring[tuple(sorted((end_a, end_b)))] += share
 
     # What Magic finds inside one varicap cell (gate to well, finger to finger, gate to tap) is in the
     # kit's model, so it comes off once for each varicap.
