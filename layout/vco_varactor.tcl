@@ -75,35 +75,53 @@ pair metal6 -17.6 1.11 -15.61 96.49
 
 # Bias resistors
 # Magic's box of the rhigh cell is its poly, 0.2 um in from the GDS box at the sides and 0.18 um at the ends.
+# Four bodies a side in series, XRP0 next to the varicaps and XRP3 outermost, so that both chain ends
+# (GP and VB) come out at the top.
 proc place_resistor {instance x y} {
     place bias $instance [expr {$x + 0.2}] [expr {$y + 0.18}]
 }
 set resistor_bottom 13.2
-place_resistor XRP0 -9.9 $resistor_bottom
-place_resistor XRP1 -12.4 $resistor_bottom
-place_resistor XRN0 9.0 $resistor_bottom
-place_resistor XRN1 11.5 $resistor_bottom
+set resistor_pitch 1.6
+set resistor_inner -8.4
+foreach index {0 1 2 3} {
+    set x [expr {$resistor_inner - $index * $resistor_pitch}]
+    place_resistor XRP$index $x $resistor_bottom
+    place_resistor XRN$index [expr {-$x - 0.9}] $resistor_bottom
+}
 set contact_low [expr {$resistor_bottom + 0.2}]
 set contact_high [expr {$resistor_bottom + 70.76}]
+
+# Metal1 of a resistor's end contacts, from its GDS box
+proc contact_left {index} {
+    global resistor_inner resistor_pitch
+    return [expr {$resistor_inner - $index * $resistor_pitch + 0.22}]
+}
+
+proc contact_right {index} {
+    return [expr {[contact_left $index] + 0.46}]
+}
 
 # Gate nets
 # G1 strip of both varicaps, up to the top of XRP0 and into the coupling plates through a stack
 # Over the varicaps the bar is the gate strip itself, so that no wide Metal1 faces the fingers.
 pair metal1 -5.375 $xcv2_bottom -5.115 $xcv1_top
 pair metal1 -5.615 $xcv1_top -5.115 87.0
-pair metal1 -9.68 [expr {$contact_high - 0.04}] -5.115 [expr {$contact_high + 0.3}]
+pair metal1 [contact_left 0] [expr {$contact_high - 0.04}] -5.115 [expr {$contact_high + 0.3}]
 stack -5.5 86.0 1 6
 stack 5.5 86.0 1 6
 pair metal6 -17.6 85.0 -4.5 87.0
 
-# Resistor midpoints
-pair metal1 -12.18 [expr {$contact_low - 0.1}] -9.22 [expr {$contact_low + 0.36}]
+# Resistor midpoints, XRP0 to XRP1 and XRP2 to XRP3 at the bottom, XRP1 to XRP2 at the top
+pair metal1 [contact_left 1] [expr {$contact_low - 0.1}] [contact_right 0] [expr {$contact_low + 0.36}]
+pair metal1 [contact_left 2] [expr {$contact_high - 0.04}] [contact_right 1] [expr {$contact_high + 0.3}]
+pair metal1 [contact_left 3] [expr {$contact_low - 0.1}] [contact_right 2] [expr {$contact_low + 0.36}]
 
 # VB bus
-pair metal1 -12.18 $contact_high -11.72 90.6
-stack -11.95 90.2 1 2
-stack 11.95 90.2 1 2
-rect metal2 -11.95 89.8 11.95 90.6
+set vb_x [expr {([contact_left 3] + [contact_right 3]) / 2}]
+pair metal1 [contact_left 3] $contact_high [contact_right 3] 90.6
+stack $vb_x 90.2 1 2
+stack [expr {-$vb_x}] 90.2 1 2
+rect metal2 $vb_x 89.8 [expr {-$vb_x}] 90.6
 
 # VTUNE on the axis in Metal2, from both well contacts to the lower edge
 rect metal1 -0.25 [expr {$xcv1_top - 0.6}] 0.25 [expr {$xcv1_top + 1.0}]
@@ -133,9 +151,13 @@ port_label VB metal2 -0.5 89.8 0.5 90.6 5
 # Inner nets, named for the extraction
 net_label GP metal1 -5.615 80.0 -5.115 81.0
 net_label GN metal1 5.115 80.0 5.615 81.0
-net_label RPM metal1 -11.2 [expr {$contact_low - 0.1}] -10.7 [expr {$contact_low + 0.36}]
-net_label RNM metal1 10.7 [expr {$contact_low - 0.1}] 11.2 [expr {$contact_low + 0.36}]
-
+foreach index {0 1 2} {
+    set left [expr {[contact_right [expr {$index + 1}]] + 0.2}]
+    set low [expr {$index == 1 ? $contact_high - 0.04 : $contact_low - 0.1}]
+    set high [expr {$index == 1 ? $contact_high + 0.3 : $contact_low + 0.36}]
+    net_label RPM$index metal1 $left $low [expr {$left + 0.5}] $high
+    net_label RNM$index metal1 [expr {-$left - 0.5}] $low [expr {-$left}] $high
+}
 select top cell
 writeall force
 gds write vco_varactor.gds

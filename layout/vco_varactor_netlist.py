@@ -7,7 +7,7 @@ CELL = "vco_varactor"
 VARICAP_CELL = "varicap"
 VARICAP_MODEL = "sg13_hv_svaricap"
 KEPT_MODELS = ("rhigh", "cap_cmim")
-NAMED = ("VSS", "TP", "TN", "VTUNE", "VB", "GP", "GN", "RPM", "RNM")
+NAMED = ("VSS", "TP", "TN", "VTUNE", "VB", "GP", "GN", "RPM0", "RPM1", "RPM2", "RNM0", "RNM1", "RNM2")
 
 
 def split(layout, flat, varicap):

@@ -57,18 +57,35 @@ T {change reaches the tank. Bottom plate on the tank node keeps its substrate lo
 C {sg13g2_pr/rhigh.sym} 0 450 0 0 {name=RP0 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {devices/lab_pin.sym} 0 420 0 0 {name=l21 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 0 480 0 0 {name=l22 sig_type=std_logic lab=RPM}
+C {devices/lab_pin.sym} 0 480 0 0 {name=l22 sig_type=std_logic lab=RPM0}
 C {sg13g2_pr/rhigh.sym} 100 450 0 0 {name=RP1 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 100 420 0 0 {name=l23 sig_type=std_logic lab=RPM}
-C {devices/lab_pin.sym} 100 480 0 0 {name=l24 sig_type=std_logic lab=VB}
-C {sg13g2_pr/rhigh.sym} 400 450 0 0 {name=RN0 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+C {devices/lab_pin.sym} 100 420 0 0 {name=l23 sig_type=std_logic lab=RPM0}
+C {devices/lab_pin.sym} 100 480 0 0 {name=l24 sig_type=std_logic lab=RPM1}
+C {sg13g2_pr/rhigh.sym} 200 450 0 0 {name=RP2 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 400 420 0 0 {name=l25 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 400 480 0 0 {name=l26 sig_type=std_logic lab=RNM}
-C {sg13g2_pr/rhigh.sym} 500 450 0 0 {name=RN1 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+C {devices/lab_pin.sym} 200 420 0 0 {name=l25 sig_type=std_logic lab=RPM1}
+C {devices/lab_pin.sym} 200 480 0 0 {name=l26 sig_type=std_logic lab=RPM2}
+C {sg13g2_pr/rhigh.sym} 300 450 0 0 {name=RP3 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
 format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
-C {devices/lab_pin.sym} 500 420 0 0 {name=l27 sig_type=std_logic lab=RNM}
-C {devices/lab_pin.sym} 500 480 0 0 {name=l28 sig_type=std_logic lab=VB}
-T {2 x rhigh 0.5u x 70u in series, about 410 kOhm a gate: with the 4.5 pF on each gate its noise} 0 510 0 0 0.2 0.2 {}
-T {term stays near -120 dBc/Hz at 1 MHz for a peak Kvco of 250 MHz/V at 85 C. No DC flows} 0 525 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 300 420 0 0 {name=l27 sig_type=std_logic lab=RPM2}
+C {devices/lab_pin.sym} 300 480 0 0 {name=l28 sig_type=std_logic lab=VB}
+C {sg13g2_pr/rhigh.sym} 500 450 0 0 {name=RN0 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 500 420 0 0 {name=l29 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l30 sig_type=std_logic lab=RNM0}
+C {sg13g2_pr/rhigh.sym} 600 450 0 0 {name=RN1 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 600 420 0 0 {name=l31 sig_type=std_logic lab=RNM0}
+C {devices/lab_pin.sym} 600 480 0 0 {name=l32 sig_type=std_logic lab=RNM1}
+C {sg13g2_pr/rhigh.sym} 700 450 0 0 {name=RN2 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 700 420 0 0 {name=l33 sig_type=std_logic lab=RNM1}
+C {devices/lab_pin.sym} 700 480 0 0 {name=l34 sig_type=std_logic lab=RNM2}
+C {sg13g2_pr/rhigh.sym} 800 450 0 0 {name=RN3 model=rhigh w=0.5u l=70u b=0 body=VSS spiceprefix=X
+format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
+C {devices/lab_pin.sym} 800 420 0 0 {name=l35 sig_type=std_logic lab=RNM2}
+C {devices/lab_pin.sym} 800 480 0 0 {name=l36 sig_type=std_logic lab=VB}
+T {4 x rhigh 0.5u x 70u in series, 912 kOhm a gate at tt and 25 C and 595 kOhm at fast and 85 C (kit model).} 0 510 0 0 0.2 0.2 {}
+T {Each gate's bias noise lands on its own varicap and goes as 1/R: -125.5 dBc/Hz at 1 MHz at fast and 85 C,} 0 525 0 0 0.2 0.2 {}
+T {against -122.6 with two bodies (noise bench, extracted varactor). No DC flows, so rhigh's flicker noise does not apply} 0 540 0 0 0.2 0.2 {}
