@@ -294,6 +294,49 @@ the budget line (hand calculation). Two 0.5 um x 70 um rhigh in series, about 41
 360 kOhm at 85 C, give -119.8 dBc/Hz at 250 MHz/V and -124.0 at the 154 MHz/V peak that `tune` measures
 (fast, -20 C, 1.08 V). The bias carries no DC, so rhigh's flicker noise does not apply.
 
+The `noise` bench on the extracted cells later put that term at -122.64 dBc/Hz at fast and 85 C, above
+the -124 that the budget gives it, and the tuning port as a whole at -121.4 against -121. The kit's rhigh
+model also gives more than the hand figure for a body: 228 kOhm at tt and 25 C, 149 kOhm at fast and
+85 C (res_bcs), from an operating point of the model at 0.4 V. Each gate is now biased through four
+bodies in series (RP0 to RP3 and RN0 to RN3), each still a straight 0.5 um x 70 um rhigh, so the gate
+sees 912 kOhm at tt and 595 kOhm at fast and 85 C. Since the term goes as 1/R, three bodies would have
+given about -124.4 dBc/Hz, and a 5% rise of the peak Kvco, which any later change to the tank can
+bring, would have used that up. Four give 1.5 dB of margin, and with an even count both ends of each
+chain (the gate and VB) stay at the top of the cell. The eight bodies sit at a 1.6 um pitch beside the
+varicaps, inside the old outline.
+
+| Figure | Two bodies | Four bodies | Run |
+|---|---|---|---|
+| Gate-bias term at 1 MHz | -122.64 dBc/Hz | -125.54 dBc/Hz | `noise`, fast, 85 C |
+| VTUNE source term | -127.42 dBc/Hz | -127.44 dBc/Hz | same |
+| Tuning port (gate bias, VTUNE source and the other parts) | -121.36 dBc/Hz | -123.32 dBc/Hz | same, power sum |
+| VB term | -151.43 dBc/Hz | -156.62 dBc/Hz | same |
+| Phase noise at 1 MHz | -118.83 dBc/Hz | -119.83 dBc/Hz | same |
+| Start-up ratio | 2.0469 | 2.0466 | `negr`, fast, 85 C |
+| Tuning low, high at 1.32 V | 2389.26, 2491.32 MHz | 2388.84, 2490.84 MHz | `tune`, slow, 85 C |
+| Tuning low, high at 1.08 V | 2386.39, 2490.28 MHz | 2385.97, 2489.79 MHz | `tune`, slow, 85 C |
+| Trim | code 16, 1.50 MHz | code 16, 1.95 MHz | `trim`, tt |
+| varactor_change (tt, slow, fast) | 170.20, 169.80, 168.40 fF | 170.17, 169.78, 168.37 fF | `signoff run signoff/vco_varactor.toml` |
+| Varactor Q at 0.6 V (tt, slow, fast) | 118.5, 120.8, 128.9 | 119.4, 121.5, 130.4 | same |
+
+Every figure is from the extracted varactor, with the extracted core and bank and the tail and buffer
+from their schematics (`signoff sim` of one bench at one point, no mismatch). The VB term falls because
+VB reaches the gates through the same resistors. The band moved down by about 0.45 MHz, with the span
+unchanged, and that shift is not the resistors'. The two-body layout with its netlist built the new
+way (below) gave a start-up ratio of 2.0465 and a band of 2388.83 MHz to 2490.83 MHz at 1.32 V. The gate-bias RC grows to
+4.1 us at tt and 25 C and 5.7 us at slow and -20 C, against 2.1 us and 2.9 us with two bodies, which
+only matters while VB comes up.
+
+The rhigh model holds each body's capacitance to the substrate (6.76 fF for a 70 um body), so the
+varactor's netlist script drops what Magic finds there. What a body couples to other nets (its
+neighbours, the gate strip, VB and the tank plates) is not in the model, and the script now keeps it,
+half at each end as the model places its own. That is about 0.3 fF more on each tank line, which
+accounts for the band's shift above. It also keeps the netlist past `signoff`'s pex check, which asks a
+given netlist to hold at least half of Magic's capacitance. With eight bodies Magic finds 234.1 fF in the cell, of which
+the models hold 52.9 fF inside the varicaps and 62.4 fF from the bodies to the substrate, and the
+netlist holds 117.2 fF, just over half (111.7 fF without the couplings). Another body would take it
+under half again.
+
 ## Corner crossings
 
 `make crossings` runs the bench that holds each block's rows (`negr` for the core, `vco` for the tail,
@@ -382,7 +425,7 @@ wiring capacitance of the cell with the varicaps taken out, with the two varicap
 |---|---|---|---|
 | vco_core | 14707 | 262.1 | TP to SP 14.6 fF and TN to SN 12.5 fF, across C1 |
 | vco_bank | 4533 | 393.7 | TP and TN to VSS, 13.6 fF and 14.5 fF |
-| vco_varactor | 9546 | 111.8 | TP and TN to VSS, 29.6 fF each, from the coupling units' bottom plates |
+| vco_varactor | 9546 | 117.2 | TP and TN to VSS, 29.5 fF each, from the coupling units' bottom plates |
 
 Areas and wiring capacitance are `signoff`'s area and pex figures from `signoff run` on each cell's own
 configuration. In the core most of the wiring is SP and SN to VDD (65 fF each), which sits beside C2.
@@ -465,6 +508,7 @@ follower's input was 33 fF of the side, and the drive row still holds with 1101 
 | vco_varactor | Magic extracts no varicap | the device has no Magic extraction rule | the cell's own netlist, by subtracting the varicaps' own extraction |
 | vco_varactor | NaN at 85 C | the varicap's well diode, as in the schematic | the same model switch in the extracted netlist |
 | vco_varactor | a G1 and G2 swap passes LVS | the two gates are alike to netgen | the script turns both cells so that each gate faces its own side, with a comment at the placement |
+| vco_varactor | pex refused the netlist with eight bias bodies (111.7 fF against Magic's 234.1 fF) | Magic counts each body's capacitance to the substrate, which the rhigh model holds and the netlist drops | the netlist keeps what each body couples to other nets, half at each end |
 | vco_bank | the floor rose 8 fF | separate TopMetal1 rails above and below the array | plates joined plate to plate |
 | vco_bank | off-unit Q of 36 at code 16 | the bias resistor's body is a lossy line at 2.44 GHz | pull-downs on the bit |
 
