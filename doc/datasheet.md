@@ -107,7 +107,7 @@ varactor pair is mirrored about the axis.
 |---|---|---|
 | vco_core | 14707 | 262.1 |
 | vco_bank | 4533 | 393.7 |
-| vco_varactor | 9546 | 111.8 |
+| vco_varactor | 9546 | 117.2 |
 
 ![vco_core](vco_core.png)
 ![vco_bank](vco_bank.png)
