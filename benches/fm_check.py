@@ -22,6 +22,7 @@ TONE_HZ = 10e6
 TONE_PERIODS = 10
 START_NS = 30.0          # the tone starts once the tank has settled
 TARGET_DBC = -50.0       # sideband the tone is sized for, about 50 dB over the floor
+RECORDED = ("tail", "vtune", "vb")   # measured beside it for the record
 
 
 def tone_run(env, amplitude, tag):
@@ -34,7 +35,8 @@ def tone_run(env, amplitude, tag):
 
 def main():
     env = Environment()
-    sensitivity = measure(env, CODE, TRIM_VTUNE, [PORT])[PORT].slope
+    found = measure(env, CODE, TRIM_VTUNE, [PORT, *RECORDED])
+    sensitivity = found[PORT].slope
     amplitude = 2 * TONE_HZ * 10 ** (TARGET_DBC / 20) / abs(sensitivity)
     predicted = 20 * math.log10(abs(sensitivity) * amplitude / (2 * TONE_HZ))
 
@@ -45,6 +47,9 @@ def main():
     floor = max(floor_lower, floor_upper)
 
     figure("k_mhz_per_ma", sensitivity / 1e9)
+    figure("k_tail_mhz_per_ma", found["tail"].slope / 1e9)
+    figure("k_vtune_mhz_per_v", found["vtune"].slope / 1e6)
+    figure("k_vb_mhz_per_v", found["vb"].slope / 1e6)
     figure("tone_ua", amplitude * 1e6)
     figure("carrier_mhz", carrier / 1e6, 6)
     figure("predicted_dbc", predicted)

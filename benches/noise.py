@@ -12,16 +12,15 @@ Kvco, as the varactor is what they move.
 import numpy as np
 
 from tacit_tank.bench import run
-from tacit_tank.macro import tank_oscillation
 from tacit_tank.model import Model, ModelError, dbc, flicker_corner, leeson, modulation_term, noise_factor
 from tacit_tank.noise import core_noise_current, low_frequency_noise, resistor_noise_check, tuning_noise
 from tacit_tank.parameters import VTUNE_POINTS, measure_blocks
-from tacit_tank.sensitivity import measure
+from tacit_tank.sensitivity import bias_amplitude, measure
 from tacit_tank.spice import Environment, figure
 from tacit_tank.trim import TRIM_VTUNE, trim
 
 OFFSET_HZ = 1e6
-PORTS = ("core_p", "core_n", "tail_p", "tail_n", "tail", "nb", "vb", "vtune")
+PORTS = ("core_p", "core_n", "tail_p", "tail_n", "tail", "nb", "vb")
 # low-frequency terms: (name, port, density); tail_common is what both legs carry through NT
 LOW_FREQUENCY = (("core_p", "core_p", "core_p"), ("core_n", "core_n", "core_n"),
                  ("tail_p", "tail_p", "tail_p"), ("tail_n", "tail_n", "tail_n"),
@@ -49,8 +48,9 @@ def estimate(env, offsets):
     model = Model(measure_blocks(env))
     code = trim(lambda code: model.frequency(code, TRIM_VTUNE) / 1e6).code
 
-    # Q, Ps and f0 at the swing the transient shows at this corner
-    _, amplitude = tank_oscillation(env, code, TRIM_VTUNE)
+    # sensitivities on the oscillating macro; Q, Ps and f0 at the swing its runs show at this corner
+    sensitivities = measure(env, code, TRIM_VTUNE, PORTS)
+    amplitude = bias_amplitude(sensitivities)
     f0 = model.frequency_at(code, TRIM_VTUNE, amplitude)
     loss = model.loss(code, TRIM_VTUNE, f0, amplitude)
     quality = model.quality(code, TRIM_VTUNE, f0, amplitude)
@@ -58,8 +58,7 @@ def estimate(env, offsets):
     core = core_noise_current(env, [f0])
     factor = noise_factor(core.total[0], env.temp, loss)
 
-    # sensitivities on the oscillating macro, densities at the blocks' bias
-    sensitivities = measure(env, code, TRIM_VTUNE, PORTS)
+    # densities at the blocks' bias
     densities = low_frequency_noise(env, offsets)
     kvco, v_peak = peak_kvco(model, code)
     tuning = tuning_noise(env, v_peak, offsets)

@@ -1,9 +1,9 @@
 """Frequency sensitivities of the oscillating macro to small DC offsets at its internal ports.
 
 Each sensitivity K = df/dx is a central difference of two short transients of the whole macro, one with the
-offset at +d and one at -d, with the same step and window. A second pair at another d must give the same
-slope, or the port is not linear over d and the figure is refused. The offsets are in place from the DC
-operating point on, so each run settles to its own bias.
+offset at +d and one at -d, with the same step and window. A third run at +2d gives the slope over a second
+d, from -d to +2d, which a curved port moves and a linear one does not; where the two disagree the figure is
+refused. The offsets are in place from the DC operating point on, so each run settles to its own bias.
 """
 
 import os
@@ -14,12 +14,12 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .macro import SETTLE_NS, oscillate
-from .measure import MeasurementError, frequency
+from .measure import MeasurementError, frequency, fundamental
 from .spice import ROOT, SimulationError
 
 TOLERANCE = 0.10          # relative disagreement allowed between the two slopes
 RESOLUTION_HZ = 2e3       # frequency difference that two runs of one circuit can show from their step alone
-SECOND_STEP = 2.0         # the second d, as a multiple of the first
+SECOND_STEP = 2.0         # the third run's offset, as a multiple of d
 
 # The runs are the frequency runs of the benches (28 ns, measured after 16 ns) at twice their step: a 4 ps
 # step moves every f by about 2 MHz but the slopes by 0.2% (tail and VTUNE at tt), and halves the cost.
@@ -52,38 +52,45 @@ PORTS = {
 @dataclass
 class Sensitivity:
     port: Port
-    slope: float                                    # Hz per V or per A, from the first d
-    second: float                                   # the same from the second d
+    slope: float                                    # Hz per V or per A, central over +-d
+    second: float                                   # the same over -d to +2d
     readings: dict = field(default_factory=dict)    # offset -> f (Hz)
+    amplitudes: dict = field(default_factory=dict)  # offset -> the tank's differential peak (V)
+
+
+def _reading(readings, offset):
+    try:
+        value = readings[offset]
+    except KeyError:
+        raise MeasurementError(f"no reading at {offset:g}") from None
+    if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+        raise MeasurementError(f"frequency reading {value!r} is not a positive number")
+    return value
 
 
 def slope(readings, step):
     """Central difference (f(+d) - f(-d)) / 2d from a dict of offset -> frequency."""
     if step <= 0:
         raise MeasurementError("the offset step must be positive")
-    try:
-        plus, minus = readings[step], readings[-step]
-    except KeyError:
-        raise MeasurementError(f"no reading at +-{step:g}") from None
-    for value in (plus, minus):
-        if not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
-            raise MeasurementError(f"frequency reading {value!r} is not a positive number")
-    return (plus - minus) / (2 * step)
+    return (_reading(readings, step) - _reading(readings, -step)) / (2 * step)
 
 
 def linear_slope(readings, step, second, tolerance=TOLERANCE, resolution_hz=RESOLUTION_HZ):
-    """The slope at the first step, checked against that at the second.
+    """The central slope over +-step, checked against the slope from -step to +second.
 
     The two must agree within tolerance of the larger, plus what the frequency resolution allows over the
-    smaller step; otherwise the port is curved over d and the figure is refused.
+    step; otherwise the port is curved over d and the figure is refused. A curvature c moves the second slope
+    by c (second - step) and leaves the central one, so a quadratic port is caught as well as a cubic one.
     """
-    first_slope = slope(readings, step)
-    second_slope = slope(readings, second)
-    allowed = tolerance * max(abs(first_slope), abs(second_slope)) + resolution_hz / min(step, second)
-    if abs(first_slope - second_slope) > allowed:
-        raise MeasurementError(f"slopes {first_slope:.4g} and {second_slope:.4g} at d = {step:g} and {second:g} "
-                               f"differ by more than {allowed:.3g}: not linear over d")
-    return first_slope, second_slope
+    central = slope(readings, step)
+    if second <= step:
+        raise MeasurementError("the second offset must lie beyond the first")
+    across = (_reading(readings, second) - _reading(readings, -step)) / (second + step)
+    allowed = tolerance * max(abs(central), abs(across)) + resolution_hz / step
+    if abs(central - across) > allowed:
+        raise MeasurementError(f"slopes {central:.4g} over +-{step:g} and {across:.4g} from -{step:g} to "
+                               f"+{second:g} differ by more than {allowed:.3g}: not linear over d")
+    return central, across
 
 
 # the macro with its probes
@@ -149,11 +156,13 @@ def probe_bench(netlist_text, offsets):
 
 
 def run_frequency(env, code, vtune, offsets, tag):
-    """Frequency (Hz) of the tank's differential in one short transient with the offsets in place."""
+    """Frequency (Hz) and differential peak amplitude (V) of the tank in one short run with the offsets in place."""
     extra = probe_bench(env.netlist.read_text(), offsets)
     time, _, tank = oscillate(env, code, vtune + offsets.get("vtune", 0.0), tag=tag, top="tacit_tank_probe",
                               extra=extra, step_ps=STEP_PS)
-    return frequency(time, tank, SETTLE_NS * 1e-9)
+    start = SETTLE_NS * 1e-9
+    f_hz = frequency(time, tank, start)
+    return f_hz, float(abs(fundamental(time, tank, f_hz, start)))
 
 
 def workers():
@@ -165,25 +174,35 @@ def measure(env, code, vtune, ports, jobs=None):
     """Sensitivity of every named port at code and vtune: {name: Sensitivity}."""
     plans = []
     for name in ports:
-        port = PORTS[name]
-        for step in (port.step, SECOND_STEP * port.step):
-            for sign in (1, -1):
-                plans.append((name, sign * step, f"_sens_{name}_{'p' if sign > 0 else 'm'}{step:.3g}"))
+        step = PORTS[name].step
+        for offset, label in ((step, "p1"), (-step, "m1"), (SECOND_STEP * step, "p2")):
+            plans.append((name, offset, f"_sens_{name}_{label}"))
 
     def one(plan):
         name, offset, tag = plan
         return run_frequency(env, code, vtune, {name: offset}, tag)
 
     with ThreadPoolExecutor(max_workers=jobs or workers()) as pool:
-        frequencies = list(pool.map(one, plans))
+        results = list(pool.map(one, plans))
 
     found = {}
     for name in ports:
-        readings = {offset: f for (each, offset, _), f in zip(plans, frequencies) if each == name}
         port = PORTS[name]
+        runs = {offset: result for (each, offset, _), result in zip(plans, results) if each == name}
+        readings = {offset: f for offset, (f, _) in runs.items()}
         try:
-            first, second = linear_slope(readings, port.step, SECOND_STEP * port.step)
+            central, across = linear_slope(readings, port.step, SECOND_STEP * port.step)
         except MeasurementError as error:
             raise MeasurementError(f"port {name}: {error}") from None
-        found[name] = Sensitivity(port, first, second, readings)
+        found[name] = Sensitivity(port, central, across, readings,
+                                  {offset: amplitude for offset, (_, amplitude) in runs.items()})
     return found
+
+
+def bias_amplitude(sensitivities):
+    """The tank's amplitude at the bias: the mean over every port's runs at +d and -d."""
+    values = [sensitivity.amplitudes[sign * sensitivity.port.step]
+              for sensitivity in sensitivities.values() for sign in (1, -1)]
+    if not values:
+        raise MeasurementError("no sensitivity runs to take the amplitude from")
+    return float(np.mean(values))

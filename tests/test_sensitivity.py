@@ -1,7 +1,8 @@
 import unittest
 
 from tacit_tank.measure import MeasurementError
-from tacit_tank.sensitivity import PORTS, linear_slope, probe_bench, probe_core, probe_top, slope
+from tacit_tank.sensitivity import (PORTS, Sensitivity, bias_amplitude, linear_slope, probe_bench, probe_core,
+                                    probe_top, slope)
 from tacit_tank.spice import SimulationError, instances_of
 
 F0 = 2440e6
@@ -17,55 +18,75 @@ X5 TP SP cap_cmim l=23.7u w=23.7u
 """
 
 
-def readings(function, steps):
-    return {sign * step: function(sign * step) for step in steps for sign in (1, -1)}
+def readings(function, step):
+    return {offset: function(offset) for offset in (step, -step, 2 * step)}
 
 
 class SlopeTest(unittest.TestCase):
     def test_linear_port(self):
-        # 12.5 MHz/mA, as a tail leg gives
-        found = readings(lambda x: F0 + 12.5e9 * x, (50e-6, 100e-6))
-        first, second = linear_slope(found, 50e-6, 100e-6)
-        self.assertAlmostEqual(first / 12.5e9, 1.0, places=9)
-        self.assertAlmostEqual(second / 12.5e9, 1.0, places=9)
+        # 12.5 MHz/mA, as both tail legs give
+        found = readings(lambda x: F0 + 12.5e9 * x, 50e-6)
+        central, across = linear_slope(found, 50e-6, 100e-6)
+        self.assertAlmostEqual(central / 12.5e9, 1.0, places=9)
+        self.assertAlmostEqual(across / 12.5e9, 1.0, places=9)
 
     def test_sign_and_scale(self):
-        found = readings(lambda x: F0 - 145e6 * x, (5e-3, 10e-3))
+        found = readings(lambda x: F0 - 145e6 * x, 5e-3)
         self.assertAlmostEqual(slope(found, 5e-3) / -145e6, 1.0, places=9)
+        found = readings(lambda x: F0 - 290e6 * x, 5e-3)
+        self.assertAlmostEqual(slope(found, 5e-3) / -145e6, 2.0, places=9)
 
-    def test_even_curvature_cancels(self):
-        # a quadratic part moves both readings alike, so the central difference keeps the slope
-        found = readings(lambda x: F0 + 7.5e6 * x + 4e9 * x ** 2, (20e-3, 40e-3))
-        first, _ = linear_slope(found, 20e-3, 40e-3)
-        self.assertAlmostEqual(first / 7.5e6, 1.0, places=6)
+    def test_slight_curvature_passes(self):
+        # c d is 2% of K: the central slope stays exact and the check lets it through
+        found = readings(lambda x: F0 + 7.5e6 * x + 7.5e6 * x ** 2, 20e-3)
+        central, _ = linear_slope(found, 20e-3, 40e-3)
+        self.assertAlmostEqual(central / 7.5e6, 1.0, places=6)
 
-    def test_curved_port_is_refused(self):
-        # a cubic part: the slope over 2d reads 2.5 times the extra of that over d, 40% of K apart
-        found = readings(lambda x: F0 + 12.5e9 * x + 1.0e21 * x ** 3, (100e-6, 200e-6))
+    def test_quadratic_port_is_refused(self):
+        # c d is 40% of K
+        found = readings(lambda x: F0 + 12.5e9 * x + 1e14 * x ** 2, 50e-6)
+        with self.assertRaises(MeasurementError):
+            linear_slope(found, 50e-6, 100e-6)
+
+    def test_cubic_port_is_refused(self):
+        # the slope from -d to +2d reads 2 c d^2 more than the central one, 16% of K here
+        found = readings(lambda x: F0 + 12.5e9 * x + 1.0e17 * x ** 3, 100e-6)
         with self.assertRaises(MeasurementError):
             linear_slope(found, 100e-6, 200e-6)
 
     def test_within_resolution_passes(self):
         # a port with no sensitivity: both slopes are round-off, inside the resolution over d
-        found = {20e-3: F0 + 500.0, -20e-3: F0, 40e-3: F0 - 300.0, -40e-3: F0}
-        first, second = linear_slope(found, 20e-3, 40e-3)
-        self.assertLess(abs(first), 2e4)
+        found = {20e-3: F0 + 500.0, -20e-3: F0, 40e-3: F0 - 300.0}
+        central, _ = linear_slope(found, 20e-3, 40e-3)
+        self.assertLess(abs(central), 2e4)
 
     def test_missing_reading(self):
-        found = readings(lambda x: F0 + 12.5e9 * x, (50e-6,))
+        found = readings(lambda x: F0 + 12.5e9 * x, 50e-6)
+        del found[100e-6]
         with self.assertRaises(MeasurementError):
             linear_slope(found, 50e-6, 100e-6)
 
     def test_garbled_reading(self):
         for bad in (float("nan"), -F0, 0.0, "2440"):
-            found = readings(lambda x: F0 + 12.5e9 * x, (50e-6, 100e-6))
-            found[-100e-6] = bad
-            with self.assertRaises(MeasurementError):
-                linear_slope(found, 50e-6, 100e-6)
+            for offset in (50e-6, -50e-6, 100e-6):
+                found = readings(lambda x: F0 + 12.5e9 * x, 50e-6)
+                found[offset] = bad
+                with self.assertRaises(MeasurementError):
+                    linear_slope(found, 50e-6, 100e-6)
 
-    def test_bad_step(self):
+    def test_bad_steps(self):
+        found = readings(lambda x: F0 + 12.5e9 * x, 50e-6)
         with self.assertRaises(MeasurementError):
-            slope({0.0: F0}, 0.0)
+            slope(found, 0.0)
+        with self.assertRaises(MeasurementError):
+            linear_slope(found, 50e-6, 50e-6)
+
+    def test_amplitude_at_the_bias(self):
+        port = PORTS["tail"]
+        found = {"tail": Sensitivity(port, 1.0, 1.0, {}, {port.step: 1.52, -port.step: 1.48, 2 * port.step: 1.6})}
+        self.assertAlmostEqual(bias_amplitude(found), 1.50)
+        with self.assertRaises(MeasurementError):
+            bias_amplitude({})
 
 
 class ProbeTest(unittest.TestCase):
