@@ -26,7 +26,7 @@ SHARES_tt := mos_tt res_typ cap_typ dio_tt 1.2 25
 SHARES_fast := mos_ff res_bcs cap_bcs dio_ff 1.32 85
 
 .PHONY: all netlists layout rules png run bank vbnoise shares $(SHARES_CORNERS:%=shares-%) crossings $(CROSSINGS:%=crossing-%) \
-	settle stress fm-check isf isf-plot sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
+	settle bank-settle stress fm-check isf isf-plot sweeps sweep-codes sweep-tuning noise-curve startup plots test signoff clean
 
 all: netlists
 
@@ -135,6 +135,10 @@ $(CROSSINGS:%=crossing-%): crossing-%: $(SIMULATED)
 # outside CI: the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
 settle: $(SIMULATED)
 	signoff sim $(RECORDS) settle --corner slow --samples 0 --out build/records/settle
+
+# outside CI: the frequency at code 8 at slow in the trim's window against later windows out to 400 ns
+bank-settle: $(NETLISTS) $(EXTRACTED)
+	signoff sim $(RECORDS) bank_settle --corner slow --samples 0 --out build/records/bank-settle
 
 # outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 stress: $(SIMULATED)
