@@ -40,11 +40,14 @@ def main():
                            "on minus off, so 31 steps still cover the cap_cmim spread at the slow and fast "
                            "corners")
     sheet.note(40, y + 160, f"{num(SWITCH_W)}u/{num(SWITCH_L)}u in one finger: bank Q about 103 at code 16 "
-                            "and 79 at code 31 (drawn, signoff/vco_bank.toml at tt). Its junctions add to the 5.2 fF off floor of each unit, so a "
-                            "wider switch buys Q and costs floor")
+                            "and 79 at code 31, and 101 at code 16 driven at the tank's swing (drawn, "
+                            "signoff/vco_bank.toml at tt). Its junctions add to the 5.2 fF off floor of each unit, "
+                            "so a wider switch buys Q and costs floor")
     sheet.note(130, y + 240, f"pull-downs {num(PULL_W)}u/{num(PULL_L)}u on the bit: they hold the inner "
-                             "nodes at VSS while the unit is on and let them float off. A bias resistor's body "
-                             "is a lossy RC line at 2.44 GHz and held the off units' Q near 15")
+                             "nodes at VSS while the unit is on and let them float off. At the swing an off node "
+                             "dips below VSS and charges up through the junctions for hundreds of ns, so the "
+                             "bank's Q is 91 from 16 ns at tt. A bias resistor's body is a lossy RC line at "
+                             "2.44 GHz and held the off units' Q near 15")
     sheet.note(30, y + 470, "One series switch between the inner nodes: the differential virtual "
                             "ground sits mid-channel, so each side sees half the on resistance")
 
