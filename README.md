@@ -95,13 +95,13 @@ of 55.5 MHz up and 51.5 MHz down, the LSB of 8 to 10 MHz and Leeson's term of -1
 
 The core, the bank and the varactor pair are drawn by one short Magic script each (`layout/`) and
 extracted for capacitance only; the tail and the buffer are simulated from their schematics. Each drawn
-cell has a configuration of its own in `signoff/` with DRC, LVS and one row on the cell alone, on its
+cell has a configuration of its own in `signoff/` with DRC, LVS and its own rows on the cell alone, on its
 extracted netlist, at the three locked corners.
 
 | Cell | Area (um2) | Wiring (fF) | Matching | Own row |
 |---|---|---|---|---|
 | vco_core | 14707 | 262.1 | M1 and M2 each split in two isolboxes, placed M1A M2A M2B M1B about the tank axis; C1 and C2 of the two sides mirrored about the axis | core_ratio: the core's start-up ratio against the coil alone, at least 2 (2.01 at worst, fast, 85 C) |
-| vco_bank | 4533 | 393.7 | 33 columns, bits interleaved by weight about the centre, a shorted dummy at each end, each unit's pull-downs beside it | bank_q16: Q at code 16 at least 50 (103 at tt, 80 at slow), with the capacitance at codes 0, 16 and 31 |
+| vco_bank | 4533 | 393.7 | 33 columns, bits interleaved by weight about the centre, a shorted dummy at each end, each unit's pull-downs beside it | bank_q16: Q at code 16 at least 50 (103 at tt, 80 at slow), with the capacitance at codes 0, 16 and 31; bank_q16_swing: the same Q driven at 1.6 V differential peak after 200 ns (101 at tt, 79 at slow) |
 | vco_varactor | 9546 | 117.2 | the two varicaps on the axis, coupling units and gate bias mirrored about it | varactor_change: side-equivalent capacitance at 0.2 V less that at 1.0 V, at least 163 fF (168.4 fF at worst, fast) |
 
 Areas, wiring capacitance and the own-row figures come from `signoff run` on each cell's configuration,
@@ -139,6 +139,7 @@ their corners and benches to the sign-off configuration). Their results are in t
 make crossings # each block's bench at the crossings: slow and cold, fast and hot at 1.08 V, and
                # slow transistors with fast passives and the reverse
 make settle    # the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
+make bank-settle # the frequency at code 8 at slow in the trim's window and later, out to 400 ns
 make stress    # the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 make sweeps    # on the model: f at all 32 codes, f against VTUNE at codes 0, 16 and 31 (also at -20 C
                # and 85 C), and phase noise from 10 kHz to 10 MHz, each checked against the transistors

@@ -750,3 +750,80 @@ The estimate leaves out the following:
 
 `make isf` ran 72 ngspice runs, two at a time, in 19 min 14 s on a shared eight-core machine.
 `make isf-plot` draws `doc/isf.png` from the record.
+
+## The bank's off units at the swing
+
+An off unit's inner nodes SP and SN float. The pull-downs are off, and the nodes rest at VSS only because
+every leakage path on them ends there. The unit capacitors pass about three quarters of each side's swing
+to the inner nodes, so at the tank's swing a node that starts at VSS dips about 0.6 V below it in every
+cycle. The junctions and channels of the switch and the pull-downs then conduct, and the node charges up
+until its lowest point sits 0.2 V to 0.3 V below VSS. The charging slows as the node rises, by about the
+same step for each tenfold in time, so the node never quite settles. In one unit driven at 1.6 V at tt (a
+run on a copy of the schematic, not kept), the node's mean rose from 0.30 V over 16 to 26 ns to 0.37 V
+at 100 ns and 0.40 V at 280 ns, and the off unit's Q from 87 to 750 and 2000.
+
+The `swing` bench of `signoff/vco_bank.toml` drives the extracted bank at code 16 with a 2.44 GHz sine of
+1.6 V differential peak about VDD, with the bits through the benches' 1 kOhm, and takes Y from the
+fundamental of the differential current over 48 whole cycles. Row bank_q16_swing reads the window that
+starts at 200 ns, and the window from 16 ns is printed beside it. The bench runs at reltol 1e-4, since at
+the default the nodes' charge drifts in the solver (Q at 200 ns read 91 instead of 101 at tt). From
+`signoff run signoff/vco_bank.toml`:
+
+| Corner | C small-signal (fF) | Q small-signal | Q from 16 ns | Q from 200 ns | C from 200 ns (fF) |
+|---|---|---|---|---|---|
+| tt | 315.1 | 103.1 | 91.0 | 101.4 | 313.3 |
+| slow | 338.8 | 79.6 | 74.7 | 78.7 | 337.5 |
+| fast | 291.2 | 108.0 | 91.7 | 108.4 | 289.1 |
+
+So the loss at the swing belongs to the first tens of nanoseconds. By 200 ns the bank's Q is within 1.6%
+of its small-signal value, and the row holds with 57% to spare at slow. The capacitance at the swing stays
+1.3 fF to 2.2 fF below the small-signal figure at code 16.
+
+The settling shows in the frequency. `make bank-settle` runs the macro at code 8 and 0.6 V at slow (ss,
+1.08 V, -20 C) for 400 ns and reads the frequency over 12 ns windows, the first of them the trim's:
+
+| Window (ns) | 16 to 28 | 88 to 100 | 188 to 200 | 388 to 400 |
+|---|---|---|---|---|
+| f (MHz) | 2442.979 | 2443.290 | 2443.429 | 2443.506 |
+
+The frequency rises by 0.53 MHz after the trim's window, less than a tenth of a step.
+
+We first tried to hold the off nodes where they end up anyway, so that the swing never reaches the
+junctions. Every inner node got an NMOS from VDD with its gate and source on the node (0.5u/0.5u). It
+leaks into the node and leaks less as the node rises, through its body effect, and the pull-downs shrank
+to 0.15u/0.13u so that their own leakage would not win. Anything that holds the node with real current
+either pumps it up by the whole swing (a follower from VDD) or loads it with its channel (a PMOS on the
+bit). On a copy of the schematic bank (not kept) the nodes rested at 0.73 V at tt and fast, and:
+
+| Schematic bank at tt | C0 (fF) | C16 (fF) | C31 (fF) | Q16 | Q16 at the swing from 16 ns | from 200 ns |
+|---|---|---|---|---|---|---|
+| as drawn | 118.7 | 273.8 | 419.2 | 99.5 | 83.8 | 97.1 |
+| nodes held up | 117.3 | 273.1 | 419.2 | 100.3 | 100.1 | 100.1 |
+
+At fast the off units' small-signal Q at code 0 rose from 432 to 15465. It failed on the operating point.
+At -20 C the nodes rest on femtoamperes, and ngspice's default sparse solver found no operating point for
+the bank at slow with any size tried (0.3 um to 1 um wide, 0.5 um to 2 um long, with either pull-down).
+Gmin and source stepping failed and it fell back to a transient operating point. The macro did the same
+at slow, and at tt with the 0.5u/0.5u device. KLU found the point at once (0.49 V at slow), but KLU breaks
+`.noise`, so the change would have left every operating point at slow to chance, and the circuit stays.
+
+The model takes the off units from driven runs instead. `tacit_tank/parameters.py` drives the extracted
+bank at code 0 at each of the model's amplitudes and both drive frequencies for 16 ns, the frequency runs'
+settling time, before the Fourier window, and divides its change from `.ac` by 31. The model adds that
+change once for every off unit to the `.ac` bank at the code. At 1.6 V and 2.3 GHz one off unit loses
+0.074 fF and gains 0.33 uS at tt, 0.044 fF and 0.22 uS at slow, and 0.107 fF and 0.42 uS at fast, so code
+0 sits 2.3 fF lower at tt with a Q of 112 instead of 2184 (the `model` runs below). The model's frequency
+rose by 0.4 to 1.7 MHz and its swing fell by up to 0.4%, which moved it away from the transients:
+
+| Corner | f_err before (%) | after (%) | Code 16, 0.6 V, model before and after (MHz) | Transient (MHz) |
+|---|---|---|---|---|
+| tt | 0.129 | 0.184 | 2441.1, 2442.2 | 2438.5 |
+| slow | 0.144 | 0.200 | 2383.3, 2383.9 | 2380.3 |
+| fast | 0.131 | 0.153 | 2502.1, 2503.8 | 2500.2 |
+
+These come from `signoff sim` of `model` at each corner. The bank's change is real, so the model's own
+excess lies elsewhere, and part of it is the transient's step (above). The two driven bank runs add about
+four minutes to every `model`, `noise` and sweep run at each corner. The circuit did not change, so the
+small-signal bank stands at 169.3 fF, 315.1 fF and 447.3 fF at codes 0, 16 and 31 at tt with a step of
+8.97 fF, `negr` at fast and 85 C still gives a start-up ratio of 2.047 and `trim` at tt still lands on
+code 16 with 1.50 MHz of error.
