@@ -137,7 +137,7 @@ settle: $(SIMULATED)
 	signoff sim $(RECORDS) settle --corner slow --samples 0 --out build/records/settle
 
 # outside CI: the frequency at code 8 at slow in the trim's window against later windows out to 400 ns
-bank-settle: $(NETLISTS) $(EXTRACTED)
+bank-settle: $(SIMULATED)
 	signoff sim $(RECORDS) bank_settle --corner slow --samples 0 --out build/records/bank-settle
 
 # outside CI: the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)

@@ -807,23 +807,25 @@ Gmin and source stepping failed and it fell back to a transient operating point.
 at slow, and at tt with the 0.5u/0.5u device. KLU found the point at once (0.49 V at slow), but KLU breaks
 `.noise`, so the change would have left every operating point at slow to chance, and the circuit stays.
 
-The model takes the off units from driven runs instead. `tacit_tank/parameters.py` drives the extracted
-bank at code 0 at each of the model's amplitudes and both drive frequencies for 16 ns, the frequency runs'
-settling time, before the Fourier window, and divides its change from `.ac` by 31. The model adds that
-change once for every off unit to the `.ac` bank at the code. At 1.6 V and 2.3 GHz one off unit loses
-0.074 fF and gains 0.33 uS at tt, 0.044 fF and 0.22 uS at slow, and 0.107 fF and 0.42 uS at fast, so code
-0 sits 2.3 fF lower at tt with a Q of 112 instead of 2184 (the `model` runs below). The model's frequency
-rose by 0.4 to 1.7 MHz and its swing fell by up to 0.4%, which moved it away from the transients:
+The model keeps the bank's `.ac` admittance. We tried the other way first, on a copy of the project
+whose `tacit_tank/parameters.py` drove the extracted bank at code 0 at each of the model's amplitudes and
+both drive frequencies for 16 ns, the frequency runs' settling time, and added each off unit's share of the
+change from `.ac` to the bank at every code. At 1.6 V and 2.3 GHz one off unit lost 0.074 fF and gained
+0.33 uS at tt, 0.044 fF and 0.22 uS at slow, and 0.107 fF and 0.42 uS at fast. The model's frequency rose
+by 0.4 to 1.7 MHz and its swing fell by up to 0.4%, which moved it away from the transients:
 
-| Corner | f_err before (%) | after (%) | Code 16, 0.6 V, model before and after (MHz) | Transient (MHz) |
+| Corner | f_err with the `.ac` bank (%) | with the driven bank (%) | Code 16, 0.6 V, model with each (MHz) | Transient (MHz) |
 |---|---|---|---|---|
 | tt | 0.129 | 0.184 | 2441.1, 2442.2 | 2438.5 |
 | slow | 0.144 | 0.200 | 2383.3, 2383.9 | 2380.3 |
 | fast | 0.131 | 0.153 | 2502.1, 2503.8 | 2500.2 |
 
-These come from `signoff sim` of `model` at each corner. The bank's change is real, so the model's own
-excess lies elsewhere, and part of it is the transient's step (above). The two driven bank runs add about
-four minutes to every `model`, `noise` and sweep run at each corner. The circuit did not change, so the
-small-signal bank stands at 169.3 fF, 315.1 fF and 447.3 fF at codes 0, 16 and 31 at tt with a step of
-8.97 fF, `negr` at fast and 85 C still gives a start-up ratio of 2.047 and `trim` at tt still lands on
-code 16 with 1.50 MHz of error.
+These come from `signoff sim` of `model` at each corner. The bank's change is real, but the model already
+read high, and part of that is the transient's own step (above). The two driven bank runs added about four
+minutes to every `model` and `noise` run at each corner, about 45 minutes of CPU in each sign-off run, for a
+model that agreed less, so they were not kept. At the swing the bank's Q at code 16 is within 12% of its
+small-signal value from 16 ns and within 1.6% from 200 ns, which the bank_q16_swing row holds, and the
+model_agreement row holds the frequency. The circuit did not change, so the small-signal bank stands at
+169.3 fF, 315.1 fF and 447.3 fF at codes 0, 16 and 31 at tt with a step of 8.97 fF, `negr` at fast and
+85 C still gives a start-up ratio of 2.047 and `trim` at tt still lands on code 16 with 1.50 MHz of
+error.
