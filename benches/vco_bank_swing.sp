@@ -1,6 +1,6 @@
 * vco_bank alone at the tank's swing: Q and capacitance at code 16 and 2.44 GHz, driven and small-signal
-* The off units' inner nodes float and charge up under the swing, so Y comes from 48 whole cycles after
-* 200 ns of drive, and the same window from 16 ns shows how far they still had to move.
+* The off units' inner nodes float and charge up under the swing, losing most in the first tens of ns, so Y
+* comes from the 48 whole cycles after 16 ns of drive, where the frequency runs measure.
 
 VDD VDD 0 {vdd}
 VP TP 0 dc {vdd} ac 0.5 0 sin({vdd} 0.8 2.44g 0 0 0)
@@ -18,7 +18,7 @@ RB0 B0S B0 1k
 XBANK VDD 0 TP TN B4 B3 B2 B1 B0 vco_bank
 
 * The off units' inner nodes are held by picoamperes, and at the default reltol their charge drifts in the
-* solver: Q at 200 ns read 91 instead of 101 at tt.
+* solver: Q after 200 ns read 91 instead of 101 at tt.
 .option reltol=1e-4
 
 .control
@@ -27,10 +27,8 @@ let amplitude = 2 * drive[1]
 let freq = drive[2]
 let w = 2 * pi * freq
 let window = 48 / freq
-let early_from = 16e-9
-let early_to = early_from + window
-let late_from = 200e-9
-let late_to = late_from + window
+let from = 16e-9
+let to = from + window
 
 * small signal
 ac lin 1 $&freq $&freq
@@ -44,18 +42,14 @@ destroy ac1
 * driven: TP carries (amplitude / 2) sin(wt) and TN its negative, so G and B are the sine and cosine
 * parts of the differential current
 save i(vp) i(vn)
-tran 2p $&late_to 14n 2p
+tran 2p $&to 14n 2p
 let current = (-i(vp) + i(vn)) / 2
 let in_phase = current * sin(w * time)
 let quadrature = current * cos(w * time)
-meas tran g_early integ in_phase from=$&early_from to=$&early_to
-meas tran b_early integ quadrature from=$&early_from to=$&early_to
-meas tran g_late integ in_phase from=$&late_from to=$&late_to
-meas tran b_late integ quadrature from=$&late_from to=$&late_to
-let q16_swing_early = b_early / g_early
-let q16_swing = b_late / g_late
-let c16_swing_ff = 2e15 * 2 * b_late / (window * amplitude * w)
-echo q16_swing_early = $&q16_swing_early
+meas tran g integ in_phase from=$&from to=$&to
+meas tran b integ quadrature from=$&from to=$&to
+let q16_swing = b / g
+let c16_swing_ff = 2e15 * 2 * b / (window * amplitude * w)
 echo q16_swing = $&q16_swing
 echo c16_swing_ff = $&c16_swing_ff
 .endc

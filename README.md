@@ -101,7 +101,7 @@ extracted netlist, at the three locked corners.
 | Cell | Area (um2) | Wiring (fF) | Matching | Own row |
 |---|---|---|---|---|
 | vco_core | 14707 | 262.1 | M1 and M2 each split in two isolboxes, placed M1A M2A M2B M1B about the tank axis; C1 and C2 of the two sides mirrored about the axis | core_ratio: the core's start-up ratio against the coil alone, at least 2 (2.01 at worst, fast, 85 C) |
-| vco_bank | 4533 | 393.7 | 33 columns, bits interleaved by weight about the centre, a shorted dummy at each end, each unit's pull-downs beside it | bank_q16: Q at code 16 at least 50 (103 at tt, 80 at slow), with the capacitance at codes 0, 16 and 31; bank_q16_swing: the same Q driven at 1.6 V differential peak after 200 ns (101 at tt, 79 at slow) |
+| vco_bank | 4533 | 393.7 | 33 columns, bits interleaved by weight about the centre, a shorted dummy at each end, each unit's pull-downs beside it | bank_q16: Q at code 16 at least 50 (103 at tt, 80 at slow), with the capacitance at codes 0, 16 and 31; bank_q16_swing: the same Q driven at 1.6 V differential peak, from 16 ns (91 at tt, 75 at slow) |
 | vco_varactor | 9546 | 117.2 | the two varicaps on the axis, coupling units and gate bias mirrored about it | varactor_change: side-equivalent capacitance at 0.2 V less that at 1.0 V, at least 163 fF (168.4 fF at worst, fast) |
 
 Areas, wiring capacitance and the own-row figures come from `signoff run` on each cell's configuration,

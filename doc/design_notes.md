@@ -764,10 +764,12 @@ at 100 ns and 0.40 V at 280 ns, and the off unit's Q from 87 to 750 and 2000.
 
 The `swing` bench of `signoff/vco_bank.toml` drives the extracted bank at code 16 with a 2.44 GHz sine of
 1.6 V differential peak about VDD, with the bits through the benches' 1 kOhm, and takes Y from the
-fundamental of the differential current over 48 whole cycles. Row bank_q16_swing reads the window that
-starts at 200 ns, and the window from 16 ns is printed beside it. The bench runs at reltol 1e-4, since at
-the default the nodes' charge drifts in the solver (Q at 200 ns read 91 instead of 101 at tt). From
-`signoff run signoff/vco_bank.toml`:
+fundamental of the differential current over 48 whole cycles. Row bank_q16_swing reads the window from
+16 ns, where the frequency runs measure and the off units lose most. The bench runs at reltol 1e-4, since
+at the default the nodes' charge drifts in the solver (Q at 200 ns read 91 instead of 101 at tt). Its first
+version drove on to 220 ns and read the window from 200 ns as well, which cost two minutes a corner in CI,
+so it now stops after the first window. From `signoff run signoff/vco_bank.toml` with that first version
+(commit 4f72420):
 
 | Corner | C small-signal (fF) | Q small-signal | Q from 16 ns | Q from 200 ns | C from 200 ns (fF) |
 |---|---|---|---|---|---|
@@ -776,7 +778,7 @@ the default the nodes' charge drifts in the solver (Q at 200 ns read 91 instead 
 | fast | 291.2 | 108.0 | 91.7 | 108.4 | 289.1 |
 
 So the loss at the swing belongs to the first tens of nanoseconds. By 200 ns the bank's Q is within 1.6%
-of its small-signal value, and the row holds with 57% to spare at slow. The capacitance at the swing stays
+of its small-signal value, and from 16 ns the row holds with 49% to spare at slow. The capacitance at the swing stays
 1.3 fF to 2.2 fF below the small-signal figure at code 16.
 
 The settling shows in the frequency. `make bank-settle` runs the macro at code 8 and 0.6 V at slow (ss,
@@ -823,7 +825,7 @@ by 0.4 to 1.7 MHz and its swing fell by up to 0.4%, which moved it away from the
 These come from `signoff sim` of `model` at each corner. The bank's change is real, but the model already
 read high, and part of that is the transient's own step (above). The two driven bank runs added about four
 minutes to every `model` and `noise` run at each corner, about 45 minutes of CPU in each sign-off run, for a
-model that agreed less, so they were not kept. At the swing the bank's Q at code 16 is within 12% of its
+model that agreed less, so they were not kept. At the swing the bank's Q at code 16 is within 15% of its
 small-signal value from 16 ns and within 1.6% from 200 ns, which the bank_q16_swing row holds, and the
 model_agreement row holds the frequency. The circuit did not change, so the small-signal bank stands at
 169.3 fF, 315.1 fF and 447.3 fF at codes 0, 16 and 31 at tt with a step of 8.97 fF, `negr` at fast and
