@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from tacit_tank.bench import run
 from tacit_tank.macro import oscillate
 from tacit_tank.measure import sideband_levels
-from tacit_tank.sensitivity import STEP_PS, measure
+from tacit_tank.sensitivity import measure
 from tacit_tank.spice import Environment, figure
 from tacit_tank.trim import TRIM_VTUNE
 
@@ -29,7 +29,7 @@ def tone_run(env, amplitude, tag):
     """The macro with the tone on the leg from START_NS on; returns its sideband levels (dBc)."""
     stop_ns = START_NS + TONE_PERIODS / TONE_HZ * 1e9 + 2.0
     tone = f"ITONE x1.sp 0 sin(0 {amplitude:.6g} {TONE_HZ:g} {START_NS:g}n 0 0)"
-    time, _, tank = oscillate(env, CODE, TRIM_VTUNE, stop_ns=stop_ns, tag=tag, extra=[tone], step_ps=STEP_PS)
+    time, _, tank = oscillate(env, CODE, TRIM_VTUNE, stop_ns=stop_ns, tag=tag, extra=[tone])
     return sideband_levels(time, tank, TONE_HZ, START_NS * 1e-9)
 
 

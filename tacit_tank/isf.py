@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .macro import KICK_EDGE_PS, KICK_END_PS, KICK_WIDTH_PS, STEP_PS, TANK_DIFF_F, fixture
+from .macro import KICK_EDGE_PS, KICK_END_PS, KICK_WIDTH_PS, TANK_DIFF_F, fixture
 from .measure import MeasurementError, _checked, cycle_swings, period
 from .model import ModelError
 from .noise import _check_sparse, _spectrum, _write_spectrum, device_densities, device_path
@@ -16,6 +16,7 @@ CODE = 16
 VTUNE = 0.6
 TANK_KICK = 0.3     # the start-up kick of macro.oscillate
 TANK = "v(x1.tp)-v(x1.tn)"
+STEP_PS = 2          # gear at 2 ps, as the record was made
 
 # L = Gamma_rms^2 S_i / (ISF_K q_max^2 (2 pi fm)^2) with S_i one-sided: the phase density is
 # Gamma_rms^2 S_i / (q_max^2 (2 pi fm)^2), and half of it falls in each sideband.

@@ -9,7 +9,11 @@ EDGE = "100p"
 LOAD = "0.3p"
 SETTLE_NS = 16.0
 RUN_NS = 28.0
-STEP_PS = 2
+# The frequency runs integrate by the trapezoidal rule at 4 ps, which reads f within 0.03 MHz and the swing
+# within 0.02% of gear at 2 ps (tt, slow and fast, codes 0 to 31) in about 60% of the time. Gear at 4 ps
+# reads 2.2 MHz low.
+STEP_PS = 4
+METHOD = "trap"
 TUNING = (0.2, 0.6, 1.0)  # ends and middle of the VTUNE range
 
 # The tank is kicked by a short differential charge pulse from the DC operating point, never by .ic
@@ -81,7 +85,7 @@ def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag="", top="tacit_tan
         f"wrdata {data.name} v(outp)-v(outn) v(x1.tp)-v(x1.tn)",
         ".endc",
     ])
-    env.run(name, body)
+    env.run(name, body, method=METHOD)
     time, (out, tank) = read_table(data, 2)
     return time, out, tank
 

@@ -1,7 +1,7 @@
 """Frequency sensitivities of the oscillating macro to small DC offsets at its internal ports.
 
 Each sensitivity K = df/dx is a central difference of two short transients of the whole macro, one with the
-offset at +d and one at -d, with the same step and window. A third run at +2d gives the slope over a second
+offset at +d and one at -d, with the step and window of the benches' frequency runs. A third run at +2d gives the slope over a second
 d, from -d to +2d, which a curved port moves and a linear one does not; where the two disagree the figure is
 refused. The offsets are in place from the DC operating point on, so each run settles to its own bias.
 """
@@ -21,9 +21,6 @@ TOLERANCE = 0.10          # relative disagreement allowed between the two slopes
 RESOLUTION_HZ = 2e3       # frequency difference that two runs of one circuit can show from their step alone
 SECOND_STEP = 2.0         # the third run's offset, as a multiple of d
 
-# The runs are the frequency runs of the benches (28 ns, measured after 16 ns) at twice their step: a 4 ps
-# step moves every f by about 2 MHz but the slopes by 0.2% (tail and VTUNE at tt), and halves the cost.
-STEP_PS = 4
 
 
 @dataclass(frozen=True)
@@ -38,8 +35,8 @@ class Port:
 # DC current from the tail, which the tail ports already cover, while the device's own flicker noise is a
 # threshold fluctuation that its conduction over the cycle weights, as a gate offset is.
 PORTS = {
-    "core_p": Port("core_p", "V", 20e-3, "DC voltage in series with the gates of M1 (TP half)"),
-    "core_n": Port("core_n", "V", 20e-3, "DC voltage in series with the gates of M2 (TN half)"),
+    "core_p": Port("core_p", "V", 5e-3, "DC voltage in series with the gates of M1 (TP half)"),
+    "core_n": Port("core_n", "V", 5e-3, "DC voltage in series with the gates of M2 (TN half)"),
     "tail_p": Port("tail_p", "A", 50e-6, "DC current added to the tail leg on SP"),
     "tail_n": Port("tail_n", "A", 50e-6, "DC current added to the tail leg on SN"),
     "tail": Port("tail", "A", 50e-6, "DC current added to each tail leg at once"),
@@ -159,7 +156,7 @@ def run_frequency(env, code, vtune, offsets, tag):
     """Frequency (Hz) and differential peak amplitude (V) of the tank in one short run with the offsets in place."""
     extra = probe_bench(env.netlist.read_text(), offsets)
     time, _, tank = oscillate(env, code, vtune + offsets.get("vtune", 0.0), tag=tag, top="tacit_tank_probe",
-                              extra=extra, step_ps=STEP_PS)
+                              extra=extra)
     start = SETTLE_NS * 1e-9
     f_hz = frequency(time, tank, start)
     return f_hz, float(abs(fundamental(time, tank, f_hz, start)))

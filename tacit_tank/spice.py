@@ -36,7 +36,7 @@ class Environment:
         self.corner = os.environ.get("SIGNOFF_CORNER", "tt")
         self.runs = 0
 
-    def deck(self, title, body):
+    def deck(self, title, body, method="gear"):
         library = [self.netlist.read_text()] + [path.read_text() for path in TOP_FILES]
         fixes = [f"altermod {path}:{VARICAP_DIODE} tlevc=1" for path in instances_of(VARICAP, body, library)]
         if fixes:
@@ -46,14 +46,14 @@ class Environment:
                 raise SimulationError(f"{title}: a deck with a varicap needs a control block")
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {path}" for path in TOP_FILES]
-        lines += [".option method=gear reltol=1e-4", body, ".end", ""]
+        lines += [f".option method={method} reltol=1e-4", body, ".end", ""]
         return "\n".join(lines)
 
-    def run(self, name, body, title=None):
+    def run(self, name, body, title=None, method="gear"):
         """Run one deck and return its log; raise on any simulator error."""
         self.runs += 1
         path = self.folder / f"{name}.sp"
-        path.write_text(self.deck(title or name, body))
+        path.write_text(self.deck(title or name, body, method))
         log = self.folder / f"{name}.log"
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder, capture_output=True, text=True)
         text = result.stdout + result.stderr
