@@ -92,6 +92,10 @@ def estimate(env, offsets):
     for name, sensitivity in sensitivities.items():
         suffix, scale = UNITS[sensitivity.port.unit]
         figures[f"k_{name}_{suffix}"] = sensitivity.slope / scale
+    # each density at the first offset, as a root density
+    for name, port, source in LOW_FREQUENCY:
+        unit, scale = ("pa", 1e12) if sensitivities[port].port.unit == "A" else ("nv", 1e9)
+        figures[f"s_{name}_{unit}_rthz"] = float(np.sqrt(density[source][0])) * scale
     return figures, offsets, terms, corners
 
 

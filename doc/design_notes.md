@@ -612,6 +612,14 @@ the step moves f as its square: 2439.03 MHz at 1 ps, 2438.46 at 2 ps, 2437.54 at
 with each run taking 64, 31, 21 and 14 s. `tune` also dropped its points at 0.4 and 0.8 V, whose only
 use was a coarse Kvco that the `noise` bench now takes from the model at 0.1 V steps.
 
+Gear's error is a numerical damping that grows with the step, and the trapezoidal rule has none. At 4 ps
+it read within 0.007 to 0.030 MHz and 0.02% in swing of gear at 2 ps at every point tried: codes 0, 16 and
+31 at tt, codes 8 and 31 at slow, codes 0, 26 and 31 at fast and 85 C, each at one end of VTUNE, where gear
+at 4 ps reads 2.2 MHz low (a script on copies of the sign-off runs' decks, not kept). A run took 16 to 26 s
+against 29 to 40 s, so every frequency run is now trapezoidal at 4 ps, with the same 28 ns and the same
+window. The `vco` start-up run and the block runs of the model stay as they were. The sensitivities of the
+noise estimate come from these same runs.
+
 ## The planted fault that moves the model
 
 The second planted circuit fault (`tests/cases/coil_loss_doubled.patch`) works out each half's series
