@@ -16,8 +16,8 @@ from tacit_tank.isf import (CODE, TANK, VTUNE, channel_noise, effective_rms, gam
                             side_noise, white_phase_noise)
 from tacit_tank.macro import KICK_EDGE_PS, KICK_WIDTH_PS, RUN_NS, SETTLE_NS
 from tacit_tank.measure import MeasurementError, frequency, fundamental, swing
-from tacit_tank.model import Model, dbc, kt, leeson, noise_factor
-from tacit_tank.noise import core_noise_current, resistor_noise_check
+from tacit_tank.model import Model, dbc, kt, leeson
+from tacit_tank.noise import check_resistors, tank_at
 from tacit_tank.parameters import measure_blocks
 from tacit_tank.spice import Environment, figure
 
@@ -51,16 +51,10 @@ def parallel(jobs):
 
 def tank_and_noise(env, amplitude):
     """The model's tank at the transient's swing, Leeson's terms, and the noise densities of the sources."""
-    for resistor, ratios in resistor_noise_check(env, (env.temp,)).items():
-        if not 0.9 < ratios[env.temp] < 1.1:
-            raise MeasurementError(f"{resistor} gives {ratios[env.temp]:.3f} of its thermal noise in .noise")
+    check_resistors(env)
     model = Model(measure_blocks(env, (VTUNE,)))
-    f_model = model.frequency_at(CODE, VTUNE, amplitude)
-    loss = model.loss(CODE, VTUNE, f_model, amplitude)
-    quality = model.quality(CODE, VTUNE, f_model, amplitude)
-    power = model.signal_power(CODE, VTUNE, f_model, amplitude)
-    core = core_noise_current(env, [f_model])
-    factor = noise_factor(core.total[0], env.temp, loss)
+    tank, _ = tank_at(env, model, CODE, VTUNE, amplitude)
+    f_model, loss, quality, power, factor = tank.f0, tank.loss, tank.quality, tank.power, tank.factor
     return {
         "f_model": f_model, "loss": loss, "quality": quality, "power": power, "factor": factor,
         "leeson_white": leeson(factor, env.temp, power, f_model, quality, OFFSET_HZ),

@@ -12,8 +12,8 @@ Kvco, as the varactor is what they move.
 import numpy as np
 
 from tacit_tank.bench import run
-from tacit_tank.model import Model, ModelError, dbc, flicker_corner, leeson, modulation_term, noise_factor
-from tacit_tank.noise import core_noise_current, low_frequency_noise, resistor_noise_check, tuning_noise
+from tacit_tank.model import Model, dbc, flicker_corner, leeson, modulation_term
+from tacit_tank.noise import check_resistors, low_frequency_noise, tank_at, tuning_noise
 from tacit_tank.parameters import VTUNE_POINTS, measure_blocks
 from tacit_tank.sensitivity import bias_amplitude, measure
 from tacit_tank.spice import Environment, figure
@@ -40,23 +40,15 @@ def peak_kvco(model, code):
 
 def estimate(env, offsets):
     """Every term of the phase noise at the trimmed code and 0.6 V, at each offset (linear, per Hz)."""
-    # the kit's poly resistors must make their thermal noise here, or the resistor terms read low
-    for resistor, ratios in resistor_noise_check(env, (env.temp,)).items():
-        if not 0.9 < ratios[env.temp] < 1.1:
-            raise ModelError(f"{resistor} gives {ratios[env.temp]:.3f} of its thermal noise in .noise")
-
+    check_resistors(env)
     model = Model(measure_blocks(env))
     code = trim(lambda code: model.frequency(code, TRIM_VTUNE) / 1e6).code
 
     # sensitivities on the oscillating macro; Q, Ps and f0 at the swing its runs show at this corner
     sensitivities = measure(env, code, TRIM_VTUNE, PORTS)
     amplitude = bias_amplitude(sensitivities)
-    f0 = model.frequency_at(code, TRIM_VTUNE, amplitude)
-    loss = model.loss(code, TRIM_VTUNE, f0, amplitude)
-    quality = model.quality(code, TRIM_VTUNE, f0, amplitude)
-    power = model.signal_power(code, TRIM_VTUNE, f0, amplitude)
-    core = core_noise_current(env, [f0])
-    factor = noise_factor(core.total[0], env.temp, loss)
+    tank, core = tank_at(env, model, code, TRIM_VTUNE, amplitude)
+    f0, quality, power, factor = tank.f0, tank.quality, tank.power, tank.factor
 
     # densities at the blocks' bias
     densities = low_frequency_noise(env, offsets)

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reading it against the specification
 calculations and no simulation. Each row gives the failing case found, its severity, the fix taken
 into the design and the bench or row that shows it. S1 and S2 come from a second reading of the first
 cut, R12 to R22 from a third, after the first cut missed the tuning rows, R23 to R27 from a
-fourth, of the plan to draw the core, the bank and the varactor, and R28 to R31 from a fifth, of the
-plan for the model and the noise estimate. The state column says how far the
+fourth, of the plan to draw the core, the bank and the varactor, R28 to R31 from a fifth, of the
+plan for the model and the noise estimate, and R34 to R36, R41 and R42 from a sixth, after every row was
+met, of the noise estimate, the bank at full swing and the run time. The state column says how far the
 design goes today. Its figures come from the last ``signoff run signoff/tacit-tank.toml``, on the
 extracted core, bank and varactor, unless the row names another run.
 
@@ -255,9 +256,11 @@ extracted core, bank and varactor, unless the row names another run.
        down from 2 f0 are not in it.
      - serious
      - F is taken from ``.noise`` of the core and its tail at their DC bias, and the bench says so; Leeson's
-       flicker corner is taken at the core transistor's own, the pessimistic end
-     - ``noise`` prints noise_factor_db, core_share and flicker_mhz; row noise
-     - F 4.2 to 4.8 dB, the core 66 to 70% of it, flicker corner 15.5 to 18.6 MHz
+       flicker corner first taken at the core transistor's own, since R35 from measured terms
+     - ``noise`` prints noise_factor_db, core_share and flicker_corner_khz; row noise; the ISF record
+       (``make isf``)
+     - F 4.2 to 4.8 dB, the core 66 to 70% of it; the ISF puts the white term 1.1 to 2.2 dB above
+       Leeson's at tt
    * - R30
      - The varactor averaged over the swing at tt misses the other corners, where the tank swings
        differently.
@@ -273,3 +276,49 @@ extracted core, bank and varactor, unless the row names another run.
        corners
      - row model_agreement
      - 0.14% at worst (slow, code 9 at 1.0 V)
+   * - R34
+     - An off bank unit's inner nodes float and dip below VSS at the tank's swing, so the off switch and
+       its pull-downs conduct, the bank's Q at code 16 falls at the swing, and low codes settle in
+       frequency over tens of nanoseconds.
+     - minor
+     - Nodes held up by a leaker (tried, left the operating point unsolved at slow); the circuit kept, the
+       bank's Q at the swing judged by a row of its own and the settling recorded
+     - row bank_q16_swing of ``signoff/vco_bank.toml``; ``make bank-settle`` (design notes)
+     - Q at the swing from 16 ns 91.0, 74.7 and 91.7 at tt, slow and fast against 50; code 8 at slow
+       0.53 MHz higher at 400 ns than in the 16 to 28 ns window; the model keeps the ``.ac`` bank, since
+       the driven bank moved it away from the transients
+   * - R35
+     - The noise estimate took Leeson's flicker corner at the core device's own, 12.4 to 12.9 dB by
+       assumption, and had no term for the tail current's low-frequency noise.
+     - serious
+     - Low-frequency terms K^2 S / (2 fm^2) with K measured on the oscillating macro (core gates, tail
+       legs, both legs, NB, VB) and S from ``.noise``; Leeson's flicker corner from their sum; the method
+       checked on a tone; the ISF recorded as a second white estimate
+     - ``noise`` prints every K, density and term; ``make fm-check`` and ``make isf`` (design notes);
+       rows noise, noise_stretch
+     - -119.8 dBc/Hz at worst (fast, 85 C); the shared tail through NT is the largest low-frequency term
+       (-124.8 at worst), the core halves -148.0 at worst; the tone's sidebands within 1 dB of K A / (2 fm)
+   * - R36
+     - At slow, -20 C, 1.08 V the tail legs leave saturation for about a fifth of each cycle, which
+       ``.noise`` at the DC bias does not see.
+     - minor
+     - The sensitivities are measured on the oscillating macro at every corner and temperature, so they
+       carry it
+     - ``noise`` at slow
+     - both legs 11.04 MHz/mA at slow, -20 C against 12.47 at tt; NT term -129.8 there
+   * - R41
+     - CI on two cores took 79 of its 120 minutes, and the sensitivity runs, the ISF and the tone check
+       would add more than the rest.
+     - serious
+     - The ISF and the tone check are make targets outside CI; frequency runs trapezoidal at 4 ps, as
+       accurate as gear at 2 ps in about 60% of the time; three runs a port; trim and tune count each code
+       once; ``vco`` stops at 200 ns; CI at most 1400 s on 8 cores
+     - the README's CI time, measured on a clean clone
+     - CI_TIME_STATE
+   * - R42
+     - The tuning-port terms at fast, 85 C were -122.6 (gate bias) and -127.4 (VTUNE's source), -121.4
+       together, against a -124 gate-bias line.
+     - minor
+     - Four 0.5 um x 70 um rhigh bodies a side in the varactor's gate bias, 912 kOhm at tt
+     - ``noise`` prints gate_bias_dbc; row varactor_change of ``signoff/vco_varactor.toml``
+     - gate bias -125.5 and the tuning port -123.3 at fast, 85 C

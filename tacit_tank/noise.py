@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from .macro import fixture
-from .model import BOLTZMANN, KELVIN
+from .model import BOLTZMANN, KELVIN, ModelError, noise_factor
 from .spice import SimulationError, read_complex, retargeted
 SPECTRUM_PLOT = "Noise Spectral Density Curves"
 
@@ -259,6 +259,33 @@ def core_noise_current(env, frequencies):
         tail.append(sum(power for path, power in paths.items() if path.startswith("xtail.")) / scale)
 
     return CoreNoise(frequencies, np.array(total), np.array(core), np.array(tail), np.array(impedance), kelvin)
+
+
+# the tank at a swing, and the resistors behind every resistor term
+
+def check_resistors(env):
+    """The kit's poly resistors must make their thermal noise at this corner, or every resistor term reads low."""
+    for resistor, ratios in resistor_noise_check(env, (env.temp,)).items():
+        if not 0.9 < ratios[env.temp] < 1.1:
+            raise ModelError(f"{resistor} gives {ratios[env.temp]:.3f} of its thermal noise in .noise")
+
+
+@dataclass
+class Tank:
+    f0: float          # Hz
+    loss: float        # S, differential
+    quality: float
+    power: float       # W in the tank's loss
+    factor: float      # Leeson's F
+
+
+def tank_at(env, model, code, vtune, amplitude):
+    """The model's tank at a differential peak amplitude, with F from the core's noise at the tank nodes."""
+    f0 = model.frequency_at(code, vtune, amplitude)
+    loss = model.loss(code, vtune, f0, amplitude)
+    core = core_noise_current(env, [f0])
+    return Tank(f0, loss, model.quality(code, vtune, f0, amplitude), model.signal_power(code, vtune, f0, amplitude),
+                noise_factor(core.total[0], env.temp, loss)), core
 
 
 # low-frequency noise of the core halves, the tail legs and NB

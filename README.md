@@ -59,37 +59,43 @@ because two of the five cells are not drawn.
 | Row | Limit | tt | Worst | At | State |
 |---|---|---|---|---|---|
 | Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 | fast, 85 C | met |
-| Start-up ratio, 30 mismatch samples | at least 2 | 2.26 to 2.29 | 2.26 | tt, sample 24 | met |
+| Start-up ratio, 30 mismatch samples | at least 2 | 2.26 to 2.30 | 2.26 | tt, sample 24 | met |
 | Start-up t90 from the enable edge | at most 200 ns | 15.1 ns (85 C) | 15.9 ns | slow, 85 C | met |
 | Even-mode ratio | at most 1 | 0.52 (-20 C) | 0.53 | fast, -20 C | met |
-| Trim error at the verified code | at most 7 MHz | 1.5 MHz (code 16) | 1.6 MHz (code 8) | slow | met |
-| Tuning, lower end | at most 2400 MHz | 2384.3 MHz (85 C, 1.32 V) | 2390.3 MHz | slow, -20 C, 1.32 V | met |
-| Tuning, upper end | at least 2484 MHz | 2490.4 MHz (85 C, 1.32 V) | 2490.3 MHz | slow, 85 C, 1.08 V | met |
-| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1269.9 mVpp (85 C) | 1101.3 mVpp | slow, 85 C | met |
-| Power | at most 16 mW | 10.15 mW | | tt | met |
-| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1345.3 mVpp | | tt | met |
-| Function at every corner | at least 400 mVpp | 1284.4 mVpp (85 C) | 1126.2 mVpp | slow, 85 C | met |
-| Phase noise at 1 MHz (model estimate) | at most -110 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz | fast, 85 C | met |
-| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz | fast, 85 C | missed |
+| Trim error at the verified code | at most 7 MHz | 2.0 MHz (code 16) | 2.0 MHz (code 16) | tt | met |
+| Tuning, lower end | at most 2400 MHz | 2383.8 MHz (85 C, 1.32 V) | 2389.9 MHz | slow, -20 C, 1.32 V | met |
+| Tuning, upper end | at least 2484 MHz | 2489.9 MHz (85 C, 1.32 V) | 2489.8 MHz | slow, 85 C, 1.08 V | met |
+| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1267.5 mVpp (85 C) | 1101.3 mVpp | slow, 85 C | met |
+| Power | at most 16 mW | 10.13 mW | | tt | met |
+| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1344.9 mVpp | | tt | met |
+| Function at every corner | at least 400 mVpp | 1283.9 mVpp (85 C) | 1125.6 mVpp | slow, 85 C | met |
+| Phase noise at 1 MHz (model estimate) | at most -110 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz | fast, 85 C | met |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz | fast, 85 C | met |
 | Supply pushing, stretch | at most 20 MHz/V | 2.9 MHz/V | 2.9 MHz/V | tt | met |
 | Model against transient | at most 1% | 0.13% | 0.14% | slow | met |
 
-In the same run, the `vco` bench at tt runs at 2436.0 MHz at code 16 and 0.6 V (0.16% below 2440 MHz
+In the same run, the `vco` bench at tt runs at 2435.6 MHz at code 16 and 0.6 V (0.18% below 2440 MHz
 before trimming) with 1345 mVpp at the outputs, reaches 90% of its final swing 13.8 ns after the enable
-edge and draws 10.15 mW. The trim lands on codes 8, 16 and 26 at slow, tt and fast. With the code held,
+edge and draws 10.13 mW. The trim lands on codes 8, 16 and 26 at slow, tt and fast. With the code held,
 `tune` reaches at least 52.9 MHz up and 49.1 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
 by 6.2 MHz at most over temperature and supply (slow), and the model's steepest Kvco at the trimmed code is
 157 MHz/V (`noise`, fast, -20 C). The series-feedback analysis agrees with `.ac` on the core within
 0.53% in start-up ratio and 0.21% in frequency (`negr`, worst at fast, 85 C).
 
 The phase noise is the model's estimate (`tacit_tank/model.py`): Leeson's expression with F from `.noise`
-of the core at its bias, the loaded Q and the swing of the extracted tank, and the flicker corner taken at
-the core transistor's own, plus a line for each low-frequency noise that moves the varactor. The model
-takes every parameter from block runs at the same corner and agrees with the transistor transient within
-0.14% in frequency. The datasheet (`doc/datasheet.md`) holds the pins, the trim procedure, the results
-with their sources and the curves. The stretch noise row is missed, and four budgets of the plan are
-missed while their rows are met. All five stay in `signoff/pending`: the start-up ratio of 2.3, the reach
-of 55.5 MHz up and 51.5 MHz down, the LSB of 8 to 10 MHz and Leeson's term of -115 dBc/Hz.
+of the core at its bias and the loaded Q and swing of the extracted tank, and a term K^2 S / (2 fm^2) for
+each noise that moves the frequency from baseband. Each sensitivity K is measured on the oscillating macro
+by `tacit_tank/sensitivity.py` (a DC offset at +d and -d at the core halves' gates, the tail legs, NB and
+VB, checked at a second d), and each density S comes from `.noise` of its block at its bias. Their sum over
+the white term sets Leeson's flicker corner, 0.3 to 1.8 MHz over the corners, and the largest of them is
+the noise that both tail legs share through their filtered gate NT. The tuning port's terms are taken at
+the model's steepest Kvco. `make fm-check` checks the method on a tone, and `make isf` records the impulse
+sensitivity of the tank as a second estimate of the white term (design notes). The model takes every
+parameter from block runs at the same corner and agrees with the transistor transient within 0.14% in
+frequency. The datasheet (`doc/datasheet.md`) holds the pins, the trim procedure, the results with their
+sources and the curves. Three budgets of the plan are missed while their rows are met, and stay in
+`signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up and 51.5 MHz down, and the LSB of 8
+to 10 MHz.
 
 ## Drawn cells
 
@@ -138,12 +144,13 @@ their corners and benches to the sign-off configuration). Their results are in t
 ```
 make crossings # each block's bench at the crossings: slow and cold, fast and hot at 1.08 V, and
                # slow transistors with fast passives and the reverse
-make settle    # the vco start-up run at slow out to 2 us, against the amplitude at 300 ns
+make settle    # the vco start-up run at slow out to 2 us, against the amplitude where the vco run stops
 make bank-settle # the frequency at code 8 at slow in the trim's window and later, out to 400 ns
 make stress    # the largest device voltages in the start-up run at fast (85 C, 1.32 V) and slow (-20 C)
 make sweeps    # on the model: f at all 32 codes, f against VTUNE at codes 0, 16 and 31 (also at -20 C
                # and 85 C), and phase noise from 10 kHz to 10 MHz, each checked against the transistors
 make startup   # the vco start-up run at tt, for the datasheet's picture
+make fm-check  # a tone into a tail leg against the FM sidebands that its measured sensitivity predicts
 make isf       # impulse sensitivity of TP and SP at tt from kicked transients, and the white phase noise
                # from it beside Leeson's (about 20 minutes, two runs at a time); make isf-plot draws it
 ```
@@ -151,15 +158,7 @@ make isf       # impulse sensitivity of TP and SP at tt from kicked transients, 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
-`make test`. On a clean clone with an empty HOME it printed `CI wall time: 1381 s` on eight cores of the
-build machine (the `spec` step of the whole macro 1172 s, its two faults 162 s). A run of the same
-benches before the last tidy-up of the model's code, held to two of the cores by `taskset`, printed
-`CI wall time: 4716 s` (spec 4417 s, faults 243 s). Both
-runs gave SIGNOFF PASS on `signoff/tacit-tank.toml`, `vco_core_nobox`, `vco_bank` and `vco_varactor`,
-and SIGNOFF OPEN on `vco_core`, whose LVS is a 'tool:' row of `signoff/pending`. The pending list also
-holds the missed noise stretch row and four budget misses, which `signoff` does not judge. The `tune`
-bench is the largest part of the spec step, since each of its 12 points repeats the trim search at 25 C
-and 1.2 V of its process corner.
+`make run` and then `make test`. CI_TIME_PARAGRAPH
 
 ## Layout of the project
 

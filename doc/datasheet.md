@@ -59,25 +59,51 @@ named beside it. Extracted means the core, bank and varactor were simulated from
 | Quantity | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
 | Start-up ratio (negative over loss conductance) | trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 (fast, 85 C) | extracted, `negr` |
-| Start-up ratio, 30 mismatch samples | tt, code 16 | at least 2 | 2.26 to 2.29 | 2.26 | extracted, `negr` |
+| Start-up ratio, 30 mismatch samples | tt, code 16 | at least 2 | 2.26 to 2.30 | 2.26 | extracted, `negr` |
 | Start-up time to 90% | from the EN edge, 1 mV seed | at most 200 ns | 15.1 ns (85 C) | 15.9 ns (slow, 85 C) | extracted, `vco` |
 | Even-mode ratio | | at most 1 | 0.52 (-20 C) | 0.53 (fast, -20 C) | extracted, `negr` |
-| Frequency at code 16, 0.6 V, untrimmed | tt | | 2436.0 MHz | | extracted, `vco` |
-| Trim error at the verified code | 1.2 V, 25 C | at most 7 MHz | 1.5 MHz (code 16) | 1.6 MHz (slow, code 8) | extracted, `trim` |
-| Tuning, lower end (trimmed code held) | both temperatures and supplies | at most 2400 MHz | 2384 MHz | 2390 MHz (slow, -20 C, 1.32 V) | extracted, `tune` |
-| Tuning, upper end (trimmed code held) | both temperatures and supplies | at least 2484 MHz | 2490 MHz | 2490 MHz (slow, 85 C, 1.08 V) | extracted, `tune` |
+| Frequency at code 16, 0.6 V, untrimmed | tt | | 2435.6 MHz | | extracted, `vco` |
+| Trim error at the verified code | 1.2 V, 25 C | at most 7 MHz | 2.0 MHz (code 16) | 2.0 MHz (tt, code 16) | extracted, `trim` |
+| Tuning, lower end (trimmed code held) | both temperatures and supplies | at most 2400 MHz | 2384 MHz | 2389.9 MHz (slow, -20 C, 1.32 V) | extracted, `tune` |
+| Tuning, upper end (trimmed code held) | both temperatures and supplies | at least 2484 MHz | 2490 MHz | 2489.8 MHz (slow, 85 C, 1.08 V) | extracted, `tune` |
 | Peak Kvco | trimmed code, 0.2 V to 1.0 V | | 147 MHz/V | 157 MHz/V (fast, -20 C) | model, `noise` |
-| Buffered swing | codes 0 and 31, VTUNE 0.2 V and 1.0 V | at least 400 mVpp | 1270 mVpp (85 C) | 1101 mVpp (slow, 85 C) | extracted, `drive` |
+| Buffered swing | codes 0 and 31, VTUNE 0.2 V and 1.0 V | at least 400 mVpp | 1268 mVpp (85 C) | 1101 mVpp (slow, 85 C) | extracted, `drive` |
 | Tank swing, differential peak | trimmed code, 0.6 V | | 1.56 V | 1.42 V (fast, 85 C) | extracted, `noise` |
-| Phase noise at 1 MHz | trimmed code, 0.6 V | at most -110 dBc/Hz | -113.5 dBc/Hz | -112.4 dBc/Hz (fast, 85 C) | model (Leeson, F from `.noise`, extracted tank), `noise` |
+| Phase noise at 1 MHz | trimmed code, 0.6 V | at most -110 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz (fast, 85 C) | model (Leeson with measured low-frequency terms, F from `.noise`, extracted tank), `noise` |
+| Leeson's flicker corner | trimmed code, 0.6 V | | 994 kHz | 1814 kHz (fast, -20 C) | model, `noise` |
 | Supply pushing | code 16, 0.6 V, 1.08 V to 1.32 V | | 2.9 MHz/V | 2.9 MHz/V (tt) | extracted, `push` |
-| Power | tt, steady oscillation | at most 16 mW | 10.15 mW | | extracted, `vco` |
+| Power | tt, steady oscillation | at most 16 mW | 10.13 mW | | extracted, `vco` |
 | Model against transient | code 16 and the trimmed code, three corners | at most 1% | 0.13% | 0.14% (slow) | model and extracted, `model` |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so F comes from `.noise`
-of the core at its DC bias, and Leeson's flicker corner is taken at the core transistor's own (15.5 to
-18.6 MHz), which makes the estimate pessimistic at 1 MHz. Below about 25 kHz the VB bias of the varactor
-gates dominates with its mirror's flicker noise (figure below); a synthesizer's loop suppresses that range.
+of the core at its DC bias. Every noise that moves the frequency from baseband adds K^2 S / (2 fm^2), with
+its sensitivity K measured on the oscillating macro and its density S from `.noise`, and their sum over the
+white term is Leeson's flicker corner. At 1 MHz and the worst corner (fast, 85 C) the terms are:
+
+| Term | dBc/Hz at 1 MHz, fast, 85 C |
+|---|---|
+| Leeson's white term (F 4.19 dB, loaded Q 11.79, Ps -0.36 dBm) | -125.2 |
+| tail current shared by both legs through NT | -126.0 |
+| each tail leg's own devices | -140.0 |
+| each core half, referred to its gates | -156.4 |
+| varactor gate bias | -125.5 |
+| VTUNE source (1 kOhm) | -127.4 |
+| total | -119.8 |
+
+The estimate leaves out the tail's noise near 2 f0 that the core mixes down and the core's noise over its
+cycle beyond what the ISF record below shows. Below about 25 kHz the VB bias of the varactor gates
+dominates with its mirror's flicker noise (figure below); a synthesizer's loop suppresses that range.
+
+The frequency moves with these inputs at the trimmed code and 0.6 V (`noise`, extracted, sensitivities by
+central differences of two transients):
+
+| Input | tt, 25 C | Range over the corners |
+|---|---|---|
+| VTUNE (model, steepest) | 147 MHz/V | 138 to 158 MHz/V |
+| varactor gate bias VB | -145.5 MHz/V | -137.7 to -154.4 MHz/V |
+| current added to both tail legs | 12.5 MHz/mA | 9.9 to 12.5 MHz/mA |
+| current added to one tail leg | 6.3 MHz/mA | 4.9 to 6.3 MHz/mA |
+| supply (pushing, `push`) | 2.9 MHz/V | 1.7 to 2.9 MHz/V |
 
 ## Curves
 

@@ -564,32 +564,109 @@ resistor gives less than 0.9 or more than 1.1 of its thermal noise.
 
 ## The phase-noise estimate
 
-The `noise` bench trims on the model, takes the tank's swing from a transient of that corner at the
-trimmed code and 0.6 V, and evaluates the model there for f0, the loaded Q (w C / G with the core's
-steady-state capacitance and the passive loss) and the power in the tank's loss. F is one plus the core's
-noise current at the tank nodes over the loss's own 4kTG, from `.noise` of the core and its tail at their
-DC bias with the tank nodes held by noiseless coils. The tuning terms come from one `.noise` run of the
-whole macro at baseband on the mean gate-to-well voltage of the varactor, split by device into the 1 kOhm
-VTUNE source, the varactor's gate-bias resistors, VB (everything in the tail) and the rest, each taken at
-the steepest Kvco of the range.
+The `noise` bench trims on the model, and evaluates the model at the tank's swing for f0, the loaded Q (w C
+/ G with the core's steady-state capacitance and the passive loss) and the power in the tank's loss. F is
+one plus the core's noise current at the tank nodes over the loss's own 4kTG, from `.noise` of the core and
+its tail at their DC bias with the tank nodes held by noiseless coils. That is Leeson's white term. The
+tuning terms come from one `.noise` run of the whole macro at baseband on the mean gate-to-well voltage of
+the varactor, split by device into the 1 kOhm VTUNE source, the varactor's gate-bias resistors and the
+rest, each taken at the steepest Kvco of the range.
 
-| Corner | Q | Ps (dBm) | F (dB) | Leeson (white) | Leeson | gate bias | VTUNE | VB | Total |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C | 11.84 | 0.66 | 4.60 | -127.4 | -114.7 | -127.2 | -128.9 | -158.0 | -114.3 |
-| tt, 85 C | 11.81 | 0.15 | 4.45 | -125.5 | -113.1 | -125.0 | -127.8 | -156.0 | -112.7 |
-| slow, -20 C | 11.84 | 0.93 | 4.78 | -127.5 | -114.5 | -129.3 | -129.2 | -161.8 | -114.3 |
-| slow, 85 C | 11.87 | 0.36 | 4.65 | -125.5 | -112.9 | -127.0 | -128.0 | -160.0 | -112.6 |
-| fast, -20 C | 11.79 | 0.17 | 4.31 | -127.1 | -114.7 | -124.9 | -128.7 | -153.7 | -114.1 |
-| fast, 85 C | 11.78 | -0.36 | 4.19 | -125.2 | -113.0 | -122.6 | -127.4 | -151.3 | -112.4 |
+## Leeson's flicker corner was assumed, and the tail's term was missing
 
-Noise terms in dBc/Hz at 1 MHz (the sign-off run's `noise` at the three corners, -20 C and 85 C). The
-estimate is linear. The core's switching over a cycle and the tail's noise folded down from 2 f0 are not
-in `.noise`, so F is that of the core at its bias. Leeson's flicker corner is the hard part: `.noise`
-gives the core transistor's own, where its flicker density equals its channel noise (15.5 to 18.6 MHz for
-0.13 um fingers), but not how much of it the oscillator turns into phase noise. We take the device's
-corner, the pessimistic end, which puts 12.4 to 12.9 dB on the white Leeson term at 1 MHz. The row holds
-at -112.4 dBc/Hz at worst with that. The stretch row of -116 does not, and would hold if the flicker
-upconversion were a quarter of that or less.
+The first estimate took Leeson's flicker corner at the core transistor's own, where its flicker density
+equals its channel noise in `.noise` (15.5 to 18.6 MHz for 0.13 um fingers). That put 12.4 to 12.9 dB on the
+white term at 1 MHz by assumption, and gave -112.4 dBc/Hz at worst (fast, 85 C). It also had no term for
+the tail current's low-frequency noise, which moves the frequency through the swing, since the divider's
+and the varicaps' capacitances follow the swing.
+
+Noise at an offset fm far below f0 moves the frequency quasi-statically, so a source with one-sided density
+S at a port whose sensitivity is K = df/dx gives L = K^2 S / (2 fm^2). `tacit_tank/sensitivity.py` measures
+K on the oscillating macro, with the extracted core, bank and varactor, as the central difference of two
+frequency runs with a DC offset of +d and -d at the port. A third run at +2d gives the slope from -d to +2d,
+which must agree within 10%, or the port is refused as curved. Each run is a frequency run of the benches
+(28 ns, trapezoidal at 4 ps, measured after 16 ns), and the offsets are in place from the operating point
+on. The densities come from `.noise` of each block at its bias (`low_frequency_noise` in
+`tacit_tank/noise.py`):
+
+| Port | Offset | d | K at tt | Density at 1 MHz, tt | Term at tt (dBc/Hz) |
+|---|---|---|---|---|---|
+| core half | DC voltage in series with the half's gates | 5 mV | 7.45 and 8.00 MHz/V | everything in the half, referred to its gates | -157.8 and -157.2 |
+| tail leg | DC current added to the leg at SP or SN | 50 uA | 6.26 and 6.21 MHz/mA | the leg's own MT and MS devices | -139.8 and -139.9 |
+| both legs | DC current added to each leg | 50 uA | 12.47 MHz/mA | what both legs share through NT (RT, CT, MREF) | -127.0 |
+| NB | DC voltage in series with the buffer legs' gate bias | 10 mV | 1.85 MHz/V | everything in the tail, on NB | -162.9 |
+| VB | DC voltage in series with the varactor's gate bias | 5 mV | -145.5 MHz/V | the tail's noise at the varicap gates | -161.4 |
+
+K and the terms come from the sign-off run's `noise` at tt and 25 C, which also prints each density (the
+s_ figures). The core half is offset at its gates because its flicker noise is a fluctuation of the
+channel's charge, a threshold shift that the device's conduction over the cycle weights as it weights a gate
+offset. A current beside the channel would only take the same DC current from the tail, which the tail
+ports already cover. The core's density is 93% flicker at 1 MHz, but its sensitivity is small: the gate
+offset only moves the source, and the tail sets the current. Its term lies 30 dB under the white term, so
+the device's own flicker corner says almost nothing about the oscillator's.
+
+The shared part of the tail is the large one. NT is the filtered mirror gate of both legs, and RT's thermal
+noise through the RT and CT corner (145 kHz at tt) reaches both legs alike, so it enters with the
+sensitivity of both legs together. The legs' own devices are uncorrelated and add in power. VB reaches the
+varicaps through the gate-bias resistors and the gates' capacitance, a pole near 40 kHz, far below 1 MHz,
+so its density is taken at the gates from the baseband run rather than on VB with the DC sensitivity.
+
+The low-frequency terms together, over Leeson's white term at 1 MHz, set his flicker corner, 0.3 to 1.8 MHz
+over the corners. The row keeps its meaning: Leeson's expression with F from `.noise` and the extracted
+tank's Q, now with the flicker corner and its low-frequency terms measured instead of assumed.
+
+| Corner | Q | Ps (dBm) | F (dB) | white | NT | legs | cores | low-frequency | corner (kHz) | Leeson | gate bias | VTUNE | Total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 C | 11.82 | 0.45 | 4.53 | -126.5 | -127.0 | -139.8 | -157.2 | -126.5 | 994 | -123.5 | -129.2 | -128.3 | -121.4 |
+| tt, -20 C | 11.84 | 0.65 | 4.60 | -127.4 | -126.6 | -139.8 | -158.2 | -126.2 | 1318 | -123.7 | -130.1 | -128.9 | -121.8 |
+| tt, 85 C | 11.81 | 0.15 | 4.44 | -125.5 | -127.8 | -140.1 | -155.9 | -127.3 | 661 | -123.3 | -128.0 | -127.7 | -121.0 |
+| slow, -20 C | 11.84 | 0.93 | 4.78 | -127.5 | -129.8 | -141.0 | -152.0 | -129.1 | 682 | -125.2 | -132.3 | -129.2 | -123.1 |
+| slow, 85 C | 11.87 | 0.36 | 4.64 | -125.5 | -131.8 | -141.9 | -148.0 | -130.8 | 295 | -124.4 | -130.0 | -128.0 | -122.0 |
+| fast, -20 C | 11.82 | 0.19 | 4.32 | -127.1 | -124.8 | -139.8 | -158.0 | -124.6 | 1814 | -122.7 | -127.8 | -128.6 | -120.7 |
+| fast, 85 C | 11.79 | -0.36 | 4.19 | -125.2 | -126.0 | -140.0 | -156.4 | -125.7 | 902 | -122.4 | -125.5 | -127.4 | -119.8 |
+
+Terms in dBc/Hz at 1 MHz, from the sign-off run's `noise` (model estimate with sensitivities measured on the
+extracted core, bank and varactor). The legs and cores columns give the larger of the two halves. NB, VB and
+the rest of the tuning port lie under -142 everywhere. The row holds at -119.8 dBc/Hz at worst (fast, 85 C)
+against -110, and the stretch row of -116 with 3.8 dB to spare. Against the plan's budget at the worst
+corner: the white term -125.2 (budget -124), the low-frequency terms -124.6 at worst (fast, -20 C; budget
+-124), the tuning port -123.3 (budget -121) with its gate-bias term at -125.5 (budget -124), and the total
+-119.8 (budget -118). The gate-bias term met its budget once the varactor's bias grew to four bodies a side
+(below, gate bias of the varactor).
+
+The estimate still leaves out what `.noise` at the DC bias cannot show: the tail's noise near 2 f0, which
+the core mixes down to the offset, and the core's cyclostationary noise beyond what the ISF record shows
+(below). The ISF record puts the white term 1.1 to 2.2 dB above Leeson's at tt, so the white term's margin
+to its budget at the worst corner is about that thin. The correlation between NT's path into the legs and
+its path into VB is not taken, since the VB term is 30 dB under the NT term. The supply is an ideal source
+behind 0.5 Ohm in every bench, so supply noise is not in the estimate.
+
+The sensitivity runs were sized on copies of runs at tt (a script on copies of the sign-off decks, not
+kept). The slope of both legs settles slowly with the window, as the bias drifts after the kick: 13.48,
+12.99, 12.47 and 12.25 MHz/mA measured from 6, 8, 16 and 80 ns, so the 28 ns run reads it 1.8% high, 0.16
+dB on the NT term, on the pessimistic side. Gear at 4 ps gave the slopes within 0.2% of gear at 2 ps and
+the trapezoidal rule at 4 ps within 0.3%, while gear at 6 ps was 3% off and gear at 8 ps failed the
+linearity check on the core. The core's slope curves over tens of mV (its frequency rose 0.23, 0.30 and 0.07
+MHz over the steps from -40 to -20, -20 to +20 and +20 to +40 mV in 18 ns runs at gear 2 ps), so its d is
+5 mV.
+
+## The method on a known answer
+
+`make fm-check` (`benches/fm_check.py`) feeds a tone into the SP tail leg of the macro at tt, code 16 and
+0.6 V from 30 ns on, and runs 10 periods of it, with the same 4 ps step as the sensitivities. The tone is
+sized from the leg's slope measured in the same bench, so that each first sideband stands at K A / (2 fm) =
+-50 dBc. The sidebands are read from the amplitude-limited analytic signal of TP - TN, so the tone's AM
+drops out, through a Blackman-Harris window over whole tone periods. The floor is what the same run without
+the tone shows at the sidebands' two frequencies.
+
+| Tone | K of the leg | A | Predicted | Lower sideband | Upper sideband | Floor | Error |
+|---|---|---|---|---|---|---|---|
+| 10 MHz | RECORD_K MHz/mA | RECORD_A uA | -50.00 dBc | RECORD_LOW dBc | RECORD_UP dBc | RECORD_FLOOR dBc | RECORD_ERR dB |
+
+Figures from `make fm-check` (tt, extracted core, bank and varactor). Its record rows hold the error at most
+1 dB and the sideband at least 20 dB over the floor. The first run, with gear at 4 ps, read -50.27 dBc on
+both sidebands against -50.00, a floor of -93.3 dBc and an error of 0.27 dB, the slope of 6.27 MHz/mA being
+1.8% high for the window as above.
 
 ## VB's noise reaches the varactor through its gate bias
 
@@ -607,7 +684,7 @@ loop that would hold this VCO, so no row sees them, but a larger VB filter is th
 The short transients of `trim`, `tune`, `drive`, `negr`, `model`, `noise` and `push` ran 40 ns with the
 period taken after 20 ns. At tt and at slow, 85 C, 1.08 V, the period taken after 12, 16, 20 or 24 ns
 differs by 0.06 MHz at most and the swing by 0.05% (a script on a copy of one run, not kept), so the runs
-now stop at 28 ns and measure after 16 ns, still at least 28 cycles. The step stays at 2 ps. At tt code 16
+now stop at 28 ns and measure after 16 ns, still at least 28 cycles. The step stayed at 2 ps. At tt code 16
 the step moves f as its square: 2439.03 MHz at 1 ps, 2438.46 at 2 ps, 2437.54 at 3 ps and 2436.25 at 4 ps,
 with each run taking 64, 31, 21 and 14 s. `tune` also dropped its points at 0.4 and 0.8 V, whose only
 use was a coarse Kvco that the `noise` bench now takes from the model at 0.1 V steps.
