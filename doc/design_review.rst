@@ -285,7 +285,7 @@ extracted core, bank and varactor, unless the row names another run.
        bank's Q at the swing judged by a row of its own and the settling recorded
      - row bank_q16_swing of ``signoff/vco_bank.toml``; ``make bank-settle`` (design notes)
      - Q at the swing from 16 ns 91.0, 74.7 and 91.7 at tt, slow and fast against 50; code 8 at slow
-       0.53 MHz higher at 400 ns than in the 16 to 28 ns window; the model keeps the ``.ac`` bank, since
+       0.49 MHz higher at 400 ns than in the 16 to 28 ns window; the model keeps the ``.ac`` bank, since
        the driven bank moved it away from the transients
    * - R35
      - The noise estimate took Leeson's flicker corner at the core device's own, 12.4 to 12.9 dB by

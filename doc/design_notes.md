@@ -871,9 +871,10 @@ The settling shows in the frequency. `make bank-settle` runs the macro at code 8
 
 | Window (ns) | 16 to 28 | 88 to 100 | 188 to 200 | 388 to 400 |
 |---|---|---|---|---|
-| f (MHz) | 2442.979 | 2443.290 | 2443.429 | 2443.506 |
+| f (MHz) | 2442.509 | 2442.814 | 2442.944 | 2443.003 |
 
-The frequency rises by 0.53 MHz after the trim's window, less than a tenth of a step.
+The frequency rises by 0.49 MHz after the trim's window, less than a tenth of a step (0.53 MHz with the
+earlier gear runs at 2 ps).
 
 We first tried to hold the off nodes where they end up anyway, so that the swing never reaches the
 junctions. Every inner node got an NMOS from VDD with its gate and source on the node (0.5u/0.5u). It
