@@ -91,8 +91,9 @@ white term is Leeson's flicker corner. At 1 MHz and the worst corner (fast, 85 C
 | total | -119.8 |
 
 The estimate leaves out the tail's noise near 2 f0 that the core mixes down and the core's noise over its
-cycle beyond what the ISF record below shows. Below about 25 kHz the VB bias of the varactor gates
-dominates with its mirror's flicker noise (figure below); a synthesizer's loop suppresses that range.
+cycle beyond what the ISF record below shows. Below about 30 kHz the VB bias of the varactor gates
+dominates with its mirror's flicker noise (figure below), and from 50 kHz to 500 kHz the shared tail; a
+synthesizer's loop suppresses that range.
 
 The frequency moves with these inputs at the trimmed code and 0.6 V (`noise`, extracted, sensitivities by
 central differences of two transients):

@@ -672,12 +672,15 @@ both sidebands against -50.00, a floor of -93.3 dBc and an error of 0.27 dB, the
 
 `make vbnoise` took VB's noise onto the whole Kvco, 1.55 nV/sqrt(Hz) at 1 MHz at tt for a -130.7 dBc/Hz
 line at 250 MHz/V. The baseband run of the macro shows that VB reaches the varicap gates only through the
-rhigh gate-bias resistors and the gates' capacitance (a corner near 100 kHz, estimated from their values),
-so VB's share of the gate-to-well noise at 1 MHz is 0.13 nV/sqrt(Hz) at tt and its term is -151 to -162
-dBc/Hz (`noise`). Toward the VB filter's 12 kHz corner the picture turns, because the PMOS mirror of the VB
-leg brings its flicker noise. At fast the VB term is -48.0 dBc/Hz at 10 kHz, above Leeson's -53.3, and it
-stays the largest term below about 25 kHz (`make noise-curve`). Those offsets lie inside any synthesizer
-loop that would hold this VCO, so no row sees them, but a larger VB filter is the lever if one ever does.
+rhigh gate-bias resistors and the gates' capacitance (a pole near 40 kHz with the four bodies a side,
+estimated from their values), so the `noise` bench takes VB's density at the gates and its term at 1 MHz
+is -156.6 to -165.1 dBc/Hz. Toward the VB filter's 12 kHz corner the picture turns, because the PMOS
+mirror of the VB leg brings its flicker noise. At fast the VB term is -48.3 dBc/Hz at 10 kHz, above the
+shared tail's -61.4 and Leeson's white -85.2, and it stays the largest term below about 30 kHz at tt and
+slow and about 40 kHz at fast (`make noise-curve`, model estimate). Those offsets lie inside any
+synthesizer loop that would hold this VCO, so no row sees them, but a larger VB filter is the lever if one
+ever does. From 50 kHz to 500 kHz the shared tail through NT leads (the varactor's gate bias at fast), and
+from 1 MHz up Leeson's white term.
 
 ## Shorter frequency runs
 
