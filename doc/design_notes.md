@@ -365,10 +365,13 @@ table come from the rerun.
 ## Settling to 2 us
 
 `make settle` runs the `vco` start-up run at slow (-20 C, 1.08 V) out to 2 us. The tank's swing over
-the last 40 ns before 300 ns is 3105 mVpp, and over the last 40 ns before 2 us 3122 mVpp, 0.55% more
-(the outputs 1378 and 1382 mVpp), so the 300 ns run's final amplitude is final within the 3% asked, and
-t90 is 13.7 ns against either reference. Before the benches stopped using uic, the same run showed 5.7%
-(see the seed section).
+the last 40 ns before 200 ns, where the `vco` run stops, is 3154 mVpp, and over the last 40 ns before 2 us
+3181 mVpp, 0.86% more (the outputs 1258 and 1265 mVpp), so the vco run's final amplitude is final within
+the 3% asked. t90 is 14.7 ns against the 200 ns reference and 15.1 ns against the 2 us one (extracted
+core, bank and varactor). The run stopped at 300 ns before: at tt its t90 read the same 13.76 ns whether
+the run stopped at 150, 200 or 300 ns, its swing moved 0.1% and its f 0.02 MHz (a script on the sign-off
+run's waveforms, not kept), so the 100 ns past the row's window went. Before the benches stopped using uic,
+the same run showed 5.7% (see the seed section).
 
 ## Device voltages
 
@@ -661,10 +664,11 @@ the tone shows at the sidebands' two frequencies.
 
 | Tone | K of the leg | A | Predicted | Lower sideband | Upper sideband | Floor | Error |
 |---|---|---|---|---|---|---|---|
-| 10 MHz | RECORD_K MHz/mA | RECORD_A uA | -50.00 dBc | RECORD_LOW dBc | RECORD_UP dBc | RECORD_FLOOR dBc | RECORD_ERR dB |
+| 10 MHz | 6.26 MHz/mA | 10.10 uA | -50.00 dBc | -50.29 dBc | -50.29 dBc | -102.9 dBc | 0.29 dB |
 
 Figures from `make fm-check` (tt, extracted core, bank and varactor). Its record rows hold the error at most
-1 dB and the sideband at least 20 dB over the floor. The first run, with gear at 4 ps, read -50.27 dBc on
+1 dB and the sideband at least 20 dB over the floor. The same bench measures VTUNE beside the tone at 145.5
+MHz/V, against the model's 147.2 MHz/V between 0.6 V and 0.7 V that the tuning terms take. The first run, with gear at 4 ps, read -50.27 dBc on
 both sidebands against -50.00, a floor of -93.3 dBc and an error of 0.27 dB, the slope of 6.27 MHz/mA being
 1.8% high for the window as above.
 
@@ -718,22 +722,22 @@ on the model with its block runs at that corner and each checked against the tra
 few points (extracted core, bank and varactor).
 
 f against all 32 codes at 0.6 V (`make sweep-codes`): every step lowers f, and the step runs from 6.2 to
-8.2 MHz at tt, 6.5 to 8.8 MHz at slow and 5.8 to 7.5 MHz at fast. Code 0 gives 2563.7, 2514.4 and 2615.0
-MHz, code 31 gives 2343.3, 2280.0 and 2411.2 MHz at tt, slow and fast, so 2440 MHz lies inside the bank at
+8.2 MHz at tt, 6.5 to 8.8 MHz at slow and 5.8 to 7.5 MHz at fast. Code 0 gives 2563.2, 2513.9 and 2614.5
+MHz, code 31 gives 2342.9, 2279.6 and 2410.8 MHz at tt, slow and fast, so 2440 MHz lies inside the bank at
 each corner with 8 codes to spare at slow and 5 at fast. The transient at codes 0, 16 and 31 agrees with
-the model within 0.10%, 0.13% and 0.10% at worst at tt, slow and fast.
+the model within 0.11%, 0.13% and 0.10% at worst at tt, slow and fast.
 
 f against VTUNE at codes 0, 16 and 31 (`make sweep-tuning`), at the three corners and at -20 C and 85 C:
 
 | Corner | Code 16, 0.2 V | Code 16, 1.0 V | Peak Kvco, codes 0 / 16 / 31 (MHz/V) | Check |
 |---|---|---|---|---|
-| tt, 25 C | 2386.5 | 2497.4 | 163 / 147 / 135 | 0.13% |
-| tt, -20 C | 2386.2 | 2499.5 | 165 / 150 / 138 | 0.14% |
-| tt, 85 C | 2385.4 | 2493.3 | 160 / 144 / 132 | 0.09% |
-| slow, -20 C | 2332.3 | 2435.6 | 152 / 137 / 124 | 0.15% |
-| slow, 85 C | 2329.3 | 2427.3 | 146 / 131 / 118 | 0.11% |
-| fast, -20 C | 2443.3 | 2568.0 | 182 / 166 / 153 | 0.14% |
-| fast, 85 C | 2443.5 | 2562.9 | 175 / 160 / 147 | 0.09% |
+| tt, 25 C | 2386.1 | 2496.9 | 163 / 147 / 135 | 0.13% |
+| tt, -20 C | 2385.8 | 2499.0 | 165 / 150 / 138 | 0.14% |
+| tt, 85 C | 2385.0 | 2492.8 | 160 / 144 / 131 | 0.09% |
+| slow, -20 C | 2331.9 | 2435.1 | 152 / 137 / 124 | 0.15% |
+| slow, 85 C | 2328.9 | 2426.9 | 146 / 131 / 118 | 0.11% |
+| fast, -20 C | 2442.9 | 2567.4 | 182 / 166 / 153 | 0.15% |
+| fast, 85 C | 2443.1 | 2562.3 | 175 / 160 / 147 | 0.09% |
 
 Frequencies in MHz; the check is the worst of the transient against the model at code 16, 0.2 V and
 1.0 V. The span shrinks toward code 31, where the bank holds more of the tank, and Kvco stays under the
