@@ -166,7 +166,7 @@ configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what th
 |---|---|
 | `xschem/` | the five leaf cells; `gen_vco_bank.py` and `gen_vco_tail.py` write `vco_bank.sch` and `vco_tail.sch` through `schematic.py`, and the other three are drawn by hand |
 | `src/` | the hand-written top level and the coil model |
-| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements, the model (`model.py`), its block runs (`parameters.py`) and the noise runs (`noise.py`) |
+| `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements, the model (`model.py`), its block runs (`parameters.py`), the noise runs (`noise.py`), the frequency sensitivities of the oscillating macro (`sensitivity.py`) and the impulse sensitivity (`isf.py`) |
 | `benches/` | the command testbenches that `signoff` runs at each corner, three plain ngspice decks for single blocks (`make bank`, `make vbnoise`, `make shares`), and the records run outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `layout/` | one Magic script a drawn cell, the kit's KLayout PCells read into Magic (`pcell.py`), the core's and the varactor's own extracted netlists, and the picture script |

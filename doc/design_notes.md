@@ -753,7 +753,7 @@ and SP instead, on the macro at tt, 25 C, code 16 and 0.6 V. The core, the bank 
 their extracted netlists and the tail and the buffer from their schematics, as in the sign-off run.
 
 The macro starts as every bench starts it (`tacit_tank/macro.py`). A first run finds the reference cycle,
-the first rising zero crossing of TP - TN after 16 ns at 2438.5 MHz. It also checks that the swing has
+the first rising zero crossing of TP - TN after 16 ns at 2438.1 MHz. It also checks that the swing has
 settled: the ten cycles before that crossing and the last ten of the 31 ns run differ by 0.69%, inside
 the 1% the bench allows. A bench current source then puts a 4 ps pulse (1 ps edges) into TP, or into SP,
 at one of 16 phases spread evenly over the reference cycle. Each kick is run at two sizes, 0.25% and 0.5%
