@@ -1,9 +1,9 @@
 """Frequency sensitivities of the oscillating macro to small DC offsets at its internal ports.
 
 Each sensitivity K = df/dx is a central difference of two short transients of the whole macro, one with the
-offset at +d and one at -d, with the step and window of the benches' frequency runs. A third run at +2d gives the slope over a second
-d, from -d to +2d, which a curved port moves and a linear one does not; where the two disagree the figure is
-refused. The offsets are in place from the DC operating point on, so each run settles to its own bias.
+offset at +d and one at -d, with the step and window of the benches' frequency runs. A third run at +2d gives
+the slope over a second d, from -d to +2d, which a curved port moves and a linear one does not; where the two
+disagree the figure is refused. The offsets are in place from the DC operating point on, so each run settles to its own bias.
 """
 
 import os
@@ -20,7 +20,6 @@ from .spice import ROOT, SimulationError
 TOLERANCE = 0.10          # relative disagreement allowed between the two slopes
 RESOLUTION_HZ = 2e3       # frequency difference that two runs of one circuit can show from their step alone
 SECOND_STEP = 2.0         # the third run's offset, as a multiple of d
-
 
 
 @dataclass(frozen=True)
