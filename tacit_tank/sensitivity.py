@@ -111,7 +111,8 @@ def probe_core(netlist_text, offsets):
             line = " ".join(words)
         lines.append(line)
     if not all(moved.values()):
-        raise SimulationError(f"vco_core: no core device with its gate on {', '.join(k for k, v in moved.items() if not v)}")
+        missing = ", ".join(node for node, count in moved.items() if not count)
+        raise SimulationError(f"vco_core: no core device with its gate on {missing}")
     lines += [f"VGATEP TPG TP dc {offsets.get('core_p', 0.0):.9g}",
               f"VGATEN TNG TN dc {offsets.get('core_n', 0.0):.9g}"]
     return "\n".join([f".subckt vco_core_probe {' '.join(ports)}", *lines, ".ends vco_core_probe"])

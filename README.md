@@ -158,7 +158,15 @@ make isf       # impulse sensitivity of TP and SP at tt from kicked transients, 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
-`make run` and then `make test`. CI_TIME_PARAGRAPH
+`make run` and then `make test`. On a clean clone of commit 9f03199 with an empty HOME it printed
+`CI wall time: 1335 s` on eight cores of the build machine (the `spec` step of the whole macro 1047 s, its
+two faults 105 s) and used 145 minutes of CPU. TWO_CORE_SENTENCE The run gave SIGNOFF PASS on
+`signoff/tacit-tank.toml`, `vco_core_nobox`, `vco_bank` and `vco_varactor`, and SIGNOFF OPEN on `vco_core`,
+whose LVS is a 'tool:' row of `signoff/pending`. The pending list also holds three budget misses, which
+`signoff` does not judge. The `noise` bench is the largest part of the spec step: it runs nine times (its
+row at both temperatures of each corner and the stretch row at each corner's own), and each run makes 21
+sensitivity transients, up to four at a time. The frequency runs integrate by the trapezoidal rule at 4 ps,
+which paid for them (design notes, shorter frequency runs).
 
 ## Layout of the project
 

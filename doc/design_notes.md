@@ -331,7 +331,9 @@ The rhigh model holds each body's capacitance to the substrate (6.76 fF for a 70
 varactor's netlist script drops what Magic finds there. What a body couples to other nets (its
 neighbours, the gate strip, VB and the tank plates) is not in the model, and the script now keeps it,
 half at each end as the model places its own. That is about 0.3 fF more on each tank line, which
-accounts for the band's shift above. It also keeps the netlist past `signoff`'s pex check, which asks a
+accounts for the band's shift above. So the upper tuning row's margin now reads 5.8 MHz at its worst
+point (slow, 85 C, 1.08 V) where the earlier netlist read 6.3 MHz, and the lower row's 10.1 MHz where
+it read 9.7 MHz (the sign-off run): the earlier netlist left that coupling out. It also keeps the netlist past `signoff`'s pex check, which asks a
 given netlist to hold at least half of Magic's capacitance. With eight bodies Magic finds 234.1 fF in the cell, of which
 the models hold 52.9 fF inside the varicaps and 62.4 fF from the bodies to the substrate, and the
 netlist holds 117.2 fF, just over half (111.7 fF without the couplings). Another body would take it
@@ -594,11 +596,11 @@ on. The densities come from `.noise` of each block at its bias (`low_frequency_n
 
 | Port | Offset | d | K at tt | Density at 1 MHz, tt | Term at tt (dBc/Hz) |
 |---|---|---|---|---|---|
-| core half | DC voltage in series with the half's gates | 5 mV | 7.45 and 8.00 MHz/V | everything in the half, referred to its gates | -157.8 and -157.2 |
-| tail leg | DC current added to the leg at SP or SN | 50 uA | 6.26 and 6.21 MHz/mA | the leg's own MT and MS devices | -139.8 and -139.9 |
-| both legs | DC current added to each leg | 50 uA | 12.47 MHz/mA | what both legs share through NT (RT, CT, MREF) | -127.0 |
-| NB | DC voltage in series with the buffer legs' gate bias | 10 mV | 1.85 MHz/V | everything in the tail, on NB | -162.9 |
-| VB | DC voltage in series with the varactor's gate bias | 5 mV | -145.5 MHz/V | the tail's noise at the varicap gates | -161.4 |
+| core half | DC voltage in series with the half's gates | 5 mV | 7.45 and 8.00 MHz/V | 2.44 nV/sqrt(Hz), everything in the half referred to its gates | -157.8 and -157.2 |
+| tail leg | DC current added to the leg at SP or SN | 50 uA | 6.26 and 6.21 MHz/mA | 23.0 pA/sqrt(Hz), the leg's own MT and MS devices | -139.8 and -139.9 |
+| both legs | DC current added to each leg | 50 uA | 12.47 MHz/mA | 50.9 pA/sqrt(Hz) in each leg, what both share through NT (RT, CT, MREF) | -127.0 |
+| NB | DC voltage in series with the buffer legs' gate bias | 10 mV | 1.85 MHz/V | 5.47 nV/sqrt(Hz), everything in the tail, on NB | -162.9 |
+| VB | DC voltage in series with the varactor's gate bias | 5 mV | -145.5 MHz/V | 0.083 nV/sqrt(Hz), the tail's noise at the varicap gates | -161.4 |
 
 K and the terms come from the sign-off run's `noise` at tt and 25 C, which also prints each density (the
 s_ figures). The core half is offset at its gates because its flicker noise is a fluctuation of the
