@@ -78,7 +78,8 @@ named beside it. Extracted means the core, bank and varactor were simulated from
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so F comes from `.noise`
 of the core at its DC bias. Every noise that moves the frequency from baseband adds K^2 S / (2 fm^2), with
 its sensitivity K measured on the oscillating macro and its density S from `.noise`, and their sum over the
-white term is Leeson's flicker corner. At 1 MHz and the worst corner (fast, 85 C) the terms are:
+white term is Leeson's flicker corner. At 1 MHz and the worst corner (fast, 85 C) the terms are (model,
+`noise`, with the sensitivities measured on the extracted core, bank and varactor):
 
 | Term | dBc/Hz at 1 MHz, fast, 85 C |
 |---|---|
