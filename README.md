@@ -160,7 +160,8 @@ their extracted netlists, runs the unit tests and `make rules`, and runs `signof
 configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
 `make run` and then `make test`. On a clean clone of commit 9f03199 with an empty HOME it printed
 `CI wall time: 1335 s` on eight cores of the build machine (the `spec` step of the whole macro 1047 s, its
-two faults 105 s) and used 145 minutes of CPU. TWO_CORE_SENTENCE The run gave SIGNOFF PASS on
+two faults 105 s) and used 145 minutes of CPU. The same commit, held to two of the cores by `taskset`,
+printed `CI wall time: 4320 s` (spec 3951 s, faults 155 s), 72 minutes. Both runs gave SIGNOFF PASS on
 `signoff/tacit-tank.toml`, `vco_core_nobox`, `vco_bank` and `vco_varactor`, and SIGNOFF OPEN on `vco_core`,
 whose LVS is a 'tool:' row of `signoff/pending`. The pending list also holds three budget misses, which
 `signoff` does not judge. The `noise` bench is the largest part of the spec step: it runs nine times (its
