@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .macro import KICK_EDGE_PS, KICK_END_PS, KICK_WIDTH_PS, TANK_DIFF_F, fixture
-from .measure import MeasurementError, _checked, cycle_swings, period
+from .macro import KICK_EDGE_PS, KICK_END_PS, KICK_WIDTH_PS, run_macro
+from .measure import MeasurementError, checked_signal, cycle_swings, period
 from .model import ModelError
-from .noise import _check_sparse, _spectrum, _write_spectrum, device_densities, device_path
-from .spice import SimulationError, read_table
+from .noise import check_sparse, device_densities, device_path, read_spectrum, write_spectrum
+from .spice import SimulationError
 
 CODE = 16
 VTUNE = 0.6
@@ -41,7 +41,7 @@ def reference_cycle(time, tank, settle_s, cycles=10, tolerance=0.01):
 
     The swing of the cycles up to the reference cycle is compared with that of the run's last cycles.
     """
-    time, tank = _checked(time, tank)
+    time, tank = checked_signal(time, tank)
     kicked = time >= KICK_END_PS * 1e-12
     ends, swings = cycle_swings(time[kicked], tank[kicked])
     after = np.nonzero(ends >= settle_s)[0]
@@ -65,7 +65,7 @@ def zero_crossings(time, value, start, stop):
     Each crossing is found on the cubic through the two samples either side of it, so a 2 ps grid does
     not pull the crossings of a distorted sine around by the curvature between samples.
     """
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if not start < stop:
         raise MeasurementError("the window is empty")
     if start < time[0] or stop > time[-1]:
@@ -119,8 +119,8 @@ def phase_shift(reference, kicked, f0_hz, start, stop, min_crossings=20):
 def node_step(reference, kicked, at):
     """Voltage step a kick left on its node: kicked less reference at time at (V)."""
     (time, value), (kicked_time, kicked_value) = reference, kicked
-    time, value = _checked(time, value)
-    kicked_time, kicked_value = _checked(kicked_time, kicked_value)
+    time, value = checked_signal(time, value)
+    kicked_time, kicked_value = checked_signal(kicked_time, kicked_value)
     if not (time[0] <= at <= time[-1] and kicked_time[0] <= at <= kicked_time[-1]):
         raise MeasurementError("the step is read outside the runs")
     return float(np.interp(at, kicked_time, kicked_value) - np.interp(at, time, value))
@@ -224,19 +224,7 @@ def kick_train(node, centres_s, charges):
 
 def kicked_run(env, name, vectors, stop_ns, trains=()):
     """The macro started as macro.oscillate starts it, with the given kick trains; time and vectors."""
-    data = env.folder / f"{name}.txt"
-    saves = sorted({node for vector in vectors for node in re.findall(r"v\([^)]*\)", vector)})
-    lines = [
-        fixture(CODE, VTUNE, env.vdd, "high", TANK_KICK * TANK_DIFF_F),
-        *trains,
-        ".control",
-        "save " + " ".join(saves),
-        f"tran {STEP_PS}p {stop_ns:g}n 0 {STEP_PS}p",
-        f"wrdata {data.name} " + " ".join(vectors),
-        ".endc",
-    ]
-    env.run(name, "\n".join(lines))
-    return read_table(data, len(vectors))
+    return run_macro(env, name, CODE, VTUNE, vectors, stop_ns, TANK_KICK, STEP_PS, "gear", extra=trains)
 
 
 # noise densities at the source nodes
@@ -273,17 +261,17 @@ def side_noise(env, f_hz):
         "echo source_bias $&bias_sp $&bias_sn",
     ]
     for side in "pn":
-        lines += [f"noise v(out{side}) vdd lin 1 {f_hz:.9g} {f_hz:.9g} 1", *_write_spectrum(f"{tag}_{side}")]
+        lines += [f"noise v(out{side}) vdd lin 1 {f_hz:.9g} {f_hz:.9g} 1", *write_spectrum(f"{tag}_{side}")]
     lines.append(".endc")
     log = env.run(tag, "\n".join(lines))
-    _check_sparse(log, tag)
+    check_sparse(log, tag)
     bias = re.findall(r"^source_bias (\S+) (\S+)", log, re.M)
     if len(bias) != 1:
         raise SimulationError(f"{tag}: no source bias line")
 
     core, tail = [], []
     for side in "pn":
-        names, table = _spectrum(env, f"{tag}_{side}")
+        names, table = read_spectrum(env, f"{tag}_{side}")
         devices, total = device_densities(names, table)
         paths = {device_path(device): power[0] for device, power in devices.items()}
         if any(not path.startswith(("xcore.", "xtail.")) for path in paths):
@@ -309,13 +297,13 @@ def channel_noise(env, f_hz, points):
     ]
     for index, (vgs, vds) in enumerate(points):
         lines += [f"alter @vg[dc] = {vgs:.6f}", f"alter @vd[dc] = {vds:.6f}",
-                  f"noise v(out) vg lin 1 {f_hz:.9g} {f_hz:.9g} 1", *_write_spectrum(f"{tag}_{index}")]
+                  f"noise v(out) vg lin 1 {f_hz:.9g} {f_hz:.9g} 1", *write_spectrum(f"{tag}_{index}")]
     lines.append(".endc")
     log = env.run(tag, "\n".join(lines))
-    _check_sparse(log, tag)
+    check_sparse(log, tag)
     densities = []
     for index in range(len(points)):
-        names, table = _spectrum(env, f"{tag}_{index}")
+        names, table = read_spectrum(env, f"{tag}_{index}")
         _, total = device_densities(names, table)
         densities.append(float(total[0]))
     densities = np.array(densities)

@@ -1,5 +1,7 @@
 """The macro in its bench: supply, reference, enable, trim bits, tuning and the mixer's load."""
 
+import re
+
 from .measure import frequency, fundamental, swing
 from .spice import read_table
 
@@ -69,24 +71,32 @@ def fixture(code, vtune, vdd, enable="high", charge=0.0, top="tacit_tank"):
     return "\n".join(lines)
 
 
-def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag="", top="tacit_tank", extra=(), step_ps=STEP_PS):
-    """Short transient kicked near the final amplitude; returns time, OUTP - OUTN and TP - TN.
+def run_macro(env, name, code, vtune, vectors, stop_ns, kick=0.3, step_ps=STEP_PS, method=METHOD, extra=(),
+              top="tacit_tank"):
+    """The macro in its fixture, kicked near its final amplitude; returns time and each vector asked for.
 
-    extra holds bench lines added to the fixture (subcircuits, offsets) and top the macro's subcircuit.
+    extra holds bench lines added to the fixture (subcircuits, offsets, kicks) and top the macro's subcircuit.
     """
-    name = f"osc_c{code}_v{vtune:g}{tag}"
     data = env.folder / f"{name}.txt"
+    saves = list(dict.fromkeys(node for vector in vectors for node in re.findall(r"v\([^)]*\)", vector)))
     body = "\n".join([
         fixture(code, vtune, env.vdd, "high", kick * TANK_DIFF_F, top),
         *extra,
         ".control",
-        "save v(outp) v(outn) v(x1.tp) v(x1.tn)",
+        "save " + " ".join(saves),
         f"tran {step_ps}p {stop_ns}n 0 {step_ps}p",
-        f"wrdata {data.name} v(outp)-v(outn) v(x1.tp)-v(x1.tn)",
+        f"wrdata {data.name} " + " ".join(vectors),
         ".endc",
     ])
-    env.run(name, body, method=METHOD)
-    time, (out, tank) = read_table(data, 2)
+    env.run(name, body, method=method)
+    return read_table(data, len(vectors))
+
+
+def oscillate(env, code, vtune, kick=0.3, stop_ns=RUN_NS, tag="", top="tacit_tank", extra=(), step_ps=STEP_PS):
+    """Short transient kicked near the final amplitude; returns time, OUTP - OUTN and TP - TN."""
+    time, (out, tank) = run_macro(env, f"osc_c{code}_v{vtune:g}{tag}", code, vtune,
+                                  ["v(outp)-v(outn)", "v(x1.tp)-v(x1.tn)"], stop_ns, kick, step_ps, extra=extra,
+                                  top=top)
     return time, out, tank
 
 

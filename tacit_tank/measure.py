@@ -9,7 +9,7 @@ class MeasurementError(ValueError):
     pass
 
 
-def _checked(time, value):
+def checked_signal(time, value):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape:
@@ -25,7 +25,7 @@ def _checked(time, value):
 
 def rising_crossings(time, value, level=None):
     """Times where the signal rises through level (default: its mean), by linear interpolation."""
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if level is None:
         level = 0.5 * (value.max() + value.min())
     below = value[:-1] < level
@@ -37,7 +37,7 @@ def rising_crossings(time, value, level=None):
 
 def period(time, value, start=None, min_cycles=20):
     """Mean period over whole cycles after start; fewer than min_cycles is an error."""
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if start is not None:
         keep = time >= start
         time, value = time[keep], value[keep]
@@ -58,10 +58,10 @@ def cycle_swings(time, value, reference=None):
     The cycles are those of reference when one is given (the tank for a buffered output), else
     those of the value itself.
     """
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if reference is None:
         reference = value
-    time, reference = _checked(time, reference)
+    time, reference = checked_signal(time, reference)
     edges = rising_crossings(time, reference, level=0.0)
     if len(edges) < 2:
         raise MeasurementError("signal does not oscillate about zero")
@@ -80,9 +80,9 @@ def swing(time, value, start=None, min_cycles=20, reference=None):
 
     The cycles are cut at reference's rising zero crossings when one is given, else at value's own.
     """
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if reference is not None:
-        time, reference = _checked(time, reference)
+        time, reference = checked_signal(time, reference)
     if start is not None:
         keep = time >= start
         time, value = time[keep], value[keep]
@@ -119,7 +119,7 @@ def fundamental(time, value, f_hz, start, points_per_cycle=256):
 
     The signal is resampled on a uniform grid of whole cycles, so a large DC part does not leak in.
     """
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if f_hz <= 0:
         raise MeasurementError("the frequency must be positive")
     cycles = math.floor((time[-1] - start) * f_hz + 1e-9)
@@ -140,7 +140,7 @@ def sideband_levels(time, value, offset_hz, start, grid_step=1e-12):
     its analytic signal and held at unit magnitude, so amplitude modulation drops out and only the phase's
     sidebands are left. A Blackman-Harris window keeps the carrier's skirt 92 dB down four bins away.
     """
-    time, value = _checked(time, value)
+    time, value = checked_signal(time, value)
     if offset_hz <= 0 or grid_step <= 0:
         raise MeasurementError("the offset and the grid step must be positive")
     periods = math.floor((time[-1] - start) * offset_hz + 1e-9)

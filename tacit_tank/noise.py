@@ -139,19 +139,19 @@ def source_densities(names, table, device):
     return sources
 
 
-def _write_spectrum(name):
+def write_spectrum(name):
     # after a one-point noise run the spectrum is the current plot; after a sweep the integral is
     return ["set filetype=ascii", f"write {name}.raw"]
 
 
-def _spectrum(env, name):
+def read_spectrum(env, name):
     plot, names, table = read_raw(env.folder / f"{name}.raw")
     if plot != SPECTRUM_PLOT:
         raise SimulationError(f"{name}.raw holds '{plot}', not the noise spectrum")
     return names, table
 
 
-def _check_sparse(log, name):
+def check_sparse(log, name):
     if "Using SPARSE" not in log or "Using KLU" in log:
         raise SimulationError(f"{name}: .noise must run on the Sparse solver, KLU breaks it")
 
@@ -187,7 +187,7 @@ def resistor_noise_check(env, temperatures=CHECK_TEMPERATURES):
         bench = retargeted(env, env.vdd, celsius, name)
         kelvin = celsius + KELVIN
         log = bench.run(name, resistor_deck(kelvin))
-        _check_sparse(log, name)
+        check_sparse(log, name)
         if abs(analysis_kelvin(log) - kelvin) > 1e-6:
             raise SimulationError(f"{name}: ran at {analysis_kelvin(log) - KELVIN:g} C")
         for resistor, ratio in re.findall(r"^check (\w+) r_ohm \S+ measured_v2_hz \S+ expected_v2_hz \S+ ratio (\S+)",
@@ -222,7 +222,7 @@ def core_deck(env, frequencies, tag):
         lines += [f"ac lin 1 {frequency:.9g} {frequency:.9g}",
                   f"wrdata {tag}_z{index}.txt v(tp)-v(tn)",
                   f"noise v(tp,tn) iac lin 1 {frequency:.9g} {frequency:.9g} 1",
-                  *_write_spectrum(f"{tag}_n{index}")]
+                  *write_spectrum(f"{tag}_n{index}")]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -236,13 +236,13 @@ def core_noise_current(env, frequencies):
     frequencies = np.asarray(frequencies, dtype=float)
     tag = "noise_core"
     log = env.run(tag, core_deck(env, frequencies, tag))
-    _check_sparse(log, tag)
+    check_sparse(log, tag)
     kelvin = analysis_kelvin(log)
 
     total, core, tail, impedance = [], [], [], []
     for index, frequency in enumerate(frequencies):
         _, (z,) = read_complex(env.folder / f"{tag}_z{index}.txt", 1)
-        names, table = _spectrum(env, f"{tag}_n{index}")
+        names, table = read_spectrum(env, f"{tag}_n{index}")
         devices, output = device_densities(names, table)
         paths = {device_path(device): power[0] for device, power in devices.items()}
         if any(path in ("rm", "rbias") for path in paths):
@@ -353,7 +353,7 @@ def low_frequency_deck(env, offsets, tag):
                ("nb", "v(nbt) ibt")]
     for index, offset in enumerate(offsets):
         for label, target in outputs:
-            lines += [f"noise {target} lin 1 {offset:.9g} {offset:.9g} 1", *_write_spectrum(f"{tag}_{label}{index}")]
+            lines += [f"noise {target} lin 1 {offset:.9g} {offset:.9g} 1", *write_spectrum(f"{tag}_{label}{index}")]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -379,7 +379,7 @@ def low_frequency_noise(env, offsets):
     offsets = np.asarray(offsets, dtype=float)
     tag = "noise_lf"
     log = env.run(tag, low_frequency_deck(env, offsets, tag))
-    _check_sparse(log, tag)
+    check_sparse(log, tag)
     held = re.search(r"^held sp (\S+) sn (\S+) tail (\S+) (\S+) pair (\S+) (\S+)", log, re.M)
     if not held:
         raise SimulationError(f"{tag}: no held source voltages in the log")
@@ -392,7 +392,7 @@ def low_frequency_noise(env, offsets):
     mismatch = 0.0
     for index in range(len(offsets)):
         for side, gate in (("p", "cp"), ("n", "cn")):
-            names, table = _spectrum(env, f"{tag}_{gate}{index}")
+            names, table = read_spectrum(env, f"{tag}_{gate}{index}")
             found[f"core_{side}"][index] = table[0, names.index("inoise_spectrum")] ** 2
             if side == "p":
                 devices, output = device_densities(names, table)
@@ -401,13 +401,13 @@ def low_frequency_noise(env, offsets):
                 found["core_flicker"][index] = flicker / output[0]
         common = []
         for side in "pn":
-            names, table = _spectrum(env, f"{tag}_t{side}{index}")
+            names, table = read_spectrum(env, f"{tag}_t{side}{index}")
             parts, _ = split_by_prefix(names, table, {"own": LEGS[side], "tail": ("xtailt.",)})
             found[f"tail_{side}"][index] = parts["own"]
             common.append(parts["tail"])
         found["tail_common"][index] = np.mean(common)
         mismatch = max(mismatch, abs(common[0] - common[1]) / max(common))
-        names, table = _spectrum(env, f"{tag}_nb{index}")
+        names, table = read_spectrum(env, f"{tag}_nb{index}")
         found["nb"][index] = table[0, names.index("onoise_spectrum")] ** 2
     if not np.all(found["tail_common"] > 0) or not np.all(found["core_p"] > 0):
         raise SimulationError(f"{tag}: no noise from the tail's shared part or the core")
@@ -431,7 +431,7 @@ def tuning_deck(env, vtune, offsets, tag):
         "print v(u) v(x1.vb) v(vtune)",
     ]
     for index, offset in enumerate(offsets):
-        lines += [f"noise v(u) vvt lin 1 {offset:.9g} {offset:.9g} 1", *_write_spectrum(f"{tag}_n{index}")]
+        lines += [f"noise v(u) vvt lin 1 {offset:.9g} {offset:.9g} 1", *write_spectrum(f"{tag}_n{index}")]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -451,11 +451,11 @@ def tuning_noise(env, vtune, offsets):
     offsets = np.asarray(offsets, dtype=float)
     tag = f"noise_tuning_v{vtune:g}"
     log = env.run(tag, tuning_deck(env, vtune, offsets, tag))
-    _check_sparse(log, tag)
+    check_sparse(log, tag)
 
     parts = {key: np.zeros(len(offsets)) for key in ("total", "source", "gate_bias", "vb", "other")}
     for index in range(len(offsets)):
-        names, table = _spectrum(env, f"{tag}_n{index}")
+        names, table = read_spectrum(env, f"{tag}_n{index}")
         devices, output = device_densities(names, table)
         parts["total"][index] = output[0]
         for device, power in devices.items():
