@@ -4,17 +4,14 @@
 from tacit_tank.bench import run
 from tacit_tank.macro import TUNING, oscillation
 from tacit_tank.spice import Environment, figure, retargeted
-from tacit_tank.trim import TRIM_VTUNE, simulated, trim
+from tacit_tank.trim import TRIM_TEMP, TRIM_VDD, TRIM_VTUNE, simulated, stepped_trim
 from tacit_tank.tuning import tuning_figures
-
-TRIM_VDD = 1.2
-TRIM_TEMP = 25.0
 
 
 def main():
     env = Environment()
     tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
-    code = trim(simulated(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0])).code
+    code = stepped_trim(simulated(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0])).code
     figure("code", code)
 
     frequencies = {}

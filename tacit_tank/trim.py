@@ -9,9 +9,14 @@ from dataclasses import dataclass, field
 
 TARGET_MHZ = 2440.0
 TRIM_VTUNE = 0.6
+TRIM_VDD = 1.2
+TRIM_TEMP = 25.0
 BITS = 5
 LIMIT_MHZ = 7.0
 VERIFY_MHZ = 1.0
+# (target / f)^2 gained per code at tt: a step of 8.97 fF on a side of about 1409 fF
+CODE_STEP = 0.0064
+FIRST_CODE = 1 << (BITS - 1)
 
 
 class TrimError(RuntimeError):
@@ -72,6 +77,78 @@ def trim(measure, target=TARGET_MHZ, bits=BITS, limit=LIMIT_MHZ):
         raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {measured[best]:.3f} MHz")
     error = abs(verified - target)
     return TrimResult(best, verified, error, error <= limit, dict(measured))
+
+
+def trimmed_code(measure, start, target=TARGET_MHZ, bits=BITS):
+    """The code that trim() picks, found by stepping from a guess instead of searching from the MSB.
+
+    For a frequency that falls with code, the search ends on the highest code still at or above target
+    whatever its path, so stepping from a good guess to that code and its neighbour gives the same answer.
+    Every pair of neighbours counted must fall.
+    """
+    top = (1 << bits) - 1
+    if not 0 <= start <= top:
+        raise TrimError(f"start code {start} out of range")
+    measured = {}
+
+    def frequency(code):
+        if code not in measured:
+            measured[code] = _reading(measure(code), code)
+        return measured[code]
+
+    # the highest code still at or above target, or 0
+    code = start
+    if frequency(code) >= target:
+        while code < top and frequency(code + 1) >= target:
+            code += 1
+    else:
+        while code > 0 and frequency(code) < target:
+            code -= 1
+    if code == 0 and frequency(0) < target:
+        candidates = [0]
+    elif code == top:
+        candidates = [top]
+    else:
+        candidates = [code, code + 1]
+
+    # the pair that trim() checks, and every other pair counted
+    frequency(min(code, top - 1) + 1)
+    frequency(min(code, top - 1))
+    counted = sorted(measured)
+    for lower, upper in zip(counted, counted[1:]):
+        if upper == lower + 1 and measured[upper] >= measured[lower]:
+            raise TrimError(f"code {upper} does not lower the frequency from code {lower}")
+    best = min(candidates, key=lambda each: abs(frequency(each) - target))
+
+    verified = _reading(measure(best), best)
+    if abs(verified - measured[best]) > VERIFY_MHZ:
+        raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {measured[best]:.3f} MHz")
+    error = abs(verified - target)
+    return TrimResult(best, verified, error, error <= LIMIT_MHZ, dict(measured))
+
+
+def stepped_trim(measure, first=FIRST_CODE, step=CODE_STEP, target=TARGET_MHZ, bits=BITS):
+    """trim()'s answer from two to four counts: measure must count each code once (simulated()).
+
+    The bank's capacitance adds with code, so (target / f)^2 is a straight line in code. A count at first
+    and the nominal step give a guess, a count there fixes the line, and trimmed_code() steps from the
+    second guess.
+    """
+    top = (1 << bits) - 1
+
+    def level(code):
+        return (target / _reading(measure(code), code)) ** 2
+
+    def guess(code, slope):
+        return min(max(math.floor(code + (1 - level(code)) / slope), 0), top)
+
+    second = guess(first, step)
+    if second != first:
+        slope = (level(second) - level(first)) / (second - first)
+        if slope <= 0:
+            raise TrimError(f"code {second} does not lower the frequency from code {first}")
+        second = guess(second, slope)
+    return trimmed_code(measure, second, target, bits)
 
 
 def simulated(measure):

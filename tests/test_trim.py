@@ -1,6 +1,6 @@
 import unittest
 
-from tacit_tank.trim import TrimError, simulated, trim
+from tacit_tank.trim import TrimError, simulated, stepped_trim, trim, trimmed_code
 
 
 def bank(f0=2580.0, step=9.0):
@@ -110,6 +110,100 @@ class SimulatedCounter(unittest.TestCase):
     def test_bad_run_still_fails(self):
         with self.assertRaises(TrimError):
             trim(simulated(lambda code: float("nan")))
+
+
+def banks():
+    # straight steps, steps that shrink with code as a tank's do, and banks off either end
+    for f0 in (2400.0, 2440.5, 2511.0, 2577.0, 2580.0, 2619.9, 2800.0):
+        yield lambda code, f0=f0: f0 - 9.0 * code
+        yield lambda code, f0=f0: f0 / (1 + 0.0064 * code) ** 0.5
+
+
+class SteppedSearch(unittest.TestCase):
+    def test_same_code_as_trim_from_every_start(self):
+        for bank in banks():
+            expected = trim(bank)
+            for start in range(32):
+                result = trimmed_code(bank, start)
+                self.assertEqual(result.code, expected.code)
+                self.assertAlmostEqual(result.f_mhz, expected.f_mhz)
+                self.assertEqual(result.passed, expected.passed)
+
+    def test_closer_code_both_orders(self):
+        table = {code: 2600.0 - 10.0 * code for code in range(32)}
+        table[16], table[17] = 2441.0, 2436.0
+        self.assertEqual(trimmed_code(table.get, 20).code, 16)
+        table[16], table[17] = 2444.0, 2439.0
+        self.assertEqual(trimmed_code(table.get, 12).code, 17)
+
+    def test_good_guess_counts_less(self):
+        calls = []
+
+        def counted(code):
+            calls.append(code)
+            return 2580.0 - 9.0 * code
+
+        self.assertEqual(trimmed_code(counted, 15).code, 16)
+        # 2445 at 15 and 2436 at 16, then the verify of 16
+        self.assertEqual(calls, [15, 16, 16])
+
+    def test_rising_step_fails(self):
+        table = {code: 2600.0 - 10.0 * code for code in range(32)}
+        table[17] = table[16] + 1.0
+        with self.assertRaises(TrimError):
+            trimmed_code(table.get, 16)
+        with self.assertRaises(TrimError):
+            trimmed_code(lambda code: 2300.0 + 9.0 * code, 10)
+
+    def test_bad_readings(self):
+        for bad in [None, "2440 MHz", float("nan"), -2440.0]:
+            with self.assertRaises(TrimError):
+                trimmed_code(lambda code, bad=bad: bad, 16)
+        with self.assertRaises(TrimError):
+            trimmed_code(lambda code: "" if code == 15 else 2580.0 - 9.0 * code, 16)
+
+    def test_start_out_of_range(self):
+        for start in (-1, 32):
+            with self.assertRaises(TrimError):
+                trimmed_code(bank(), start)
+
+
+class StepsFromTheLine(unittest.TestCase):
+    def tank(self, f16, step):
+        # (2440 / f)^2 a straight line in code, through f16 at code 16
+        return lambda code: 2440.0 / ((2440.0 / f16) ** 2 + step * (code - 16)) ** 0.5
+
+    def test_same_code_as_trim(self):
+        for f16 in (2300.0, 2378.0, 2436.0, 2438.2, 2443.9, 2502.2, 2540.0, 2700.0):
+            for step in (0.0035, 0.0049, 0.0064, 0.0090):
+                bank = self.tank(f16, step)
+                counter = simulated(bank)
+                self.assertEqual(stepped_trim(counter).code, trim(bank).code, (f16, step))
+                self.assertEqual(stepped_trim(counter).f_mhz, trim(bank).f_mhz)
+
+    def test_straight_banks(self):
+        for bank in banks():
+            self.assertEqual(stepped_trim(simulated(bank)).code, trim(bank).code)
+
+    def test_counts(self):
+        # the fast corner's bank: 2502.2 MHz at code 16 and a step 0.77 of the nominal one
+        counter = simulated(self.tank(2502.2, 0.0049))
+        result = stepped_trim(counter)
+        self.assertEqual(result.code, trim(self.tank(2502.2, 0.0049)).code)
+        self.assertLessEqual(len(counter.counts), 4)
+        # near target at code 16: two counts
+        counter = simulated(self.tank(2438.0, 0.0064))
+        self.assertEqual(stepped_trim(counter).code, 16)
+        self.assertEqual(sorted(counter.counts), [15, 16])
+
+    def test_rising_bank_fails(self):
+        with self.assertRaises(TrimError):
+            stepped_trim(simulated(lambda code: 2300.0 + 9.0 * code))
+
+    def test_bad_readings(self):
+        for bad in [None, "2440 MHz", float("nan"), 0.0]:
+            with self.assertRaises(TrimError):
+                stepped_trim(simulated(lambda code, bad=bad: bad))
 
 
 if __name__ == "__main__":
