@@ -7,6 +7,8 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := vco_core vco_bank vco_varactor
 CONFIG := signoff/tacit-tank.toml
+# the start-up ratio at the two crossings where it is least; two runs, so it goes beside the drawn cells
+CROSSING_CONFIG := signoff/startup_crossings.toml
 # each drawn cell alone; the core once more without its isolboxes, for LVS
 DRAWN_CONFIGS := signoff/vco_core_nobox.toml signoff/vco_core.toml signoff/vco_bank.toml signoff/vco_varactor.toml
 # the project's own extracted netlists, for the devices Magic does not extract
@@ -186,7 +188,11 @@ isf-plot: build/records/isf/done
 test: $(SIMULATED)
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 	$(MAKE) rules
-	@status=0; for config in $(DRAWN_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run $(CROSSING_CONFIG) > build/startup_crossings.log 2>&1 & crossing=$$!; \
+	for config in $(DRAWN_CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$crossing || status=1; cat build/startup_crossings.log; \
+	signoff run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""negr bench: start-up ratio of the core at the trimmed code, by analysis and by .ac on the transistors."""
+"""negr bench: start-up ratio of the core at the code trimmed at 1.2 V and 25 C, by analysis and by .ac."""
 
 import sys
 
@@ -9,8 +9,8 @@ from tacit_tank.bench import run
 from tacit_tank.macro import TUNING, bits, oscillation
 from tacit_tank.measure import MeasurementError
 from tacit_tank.negres import AnalysisError, crossings, even_mode, half_devices, oscillation_point, series_feedback
-from tacit_tank.spice import Environment, SimulationError, differential, figure, read_complex
-from tacit_tank.trim import TARGET_MHZ, TRIM_VTUNE
+from tacit_tank.spice import Environment, SimulationError, differential, figure, read_complex, retargeted
+from tacit_tank.trim import TARGET_MHZ, TRIM_TEMP, TRIM_VDD, TRIM_VTUNE, simulated, stepped_trim
 
 ODD_BAND = "lin 801 1.5g 3.5g"
 EVEN_BAND = "dec 200 0.5g 15g"
@@ -128,7 +128,7 @@ def main():
     transistor, feedback = half_devices(env.netlist.read_text())
     netlist = circuit(env, transistor, feedback, source_voltages(env))
 
-    # odd and even mode, analysis ports, coil, and the load at every code
+    # odd and even mode, analysis ports, coil, and the load at code 16
     control = [".control", "save " + " ".join(f"i({source})" for source in SOURCES)]
     control += excite(vg=(1, 0), vf=(1, 0), vtp=(0.5, 0), vtn=(0.5, 180), vqp=(0.5, 0), vqn=(0.5, 180))
     control += [f"ac {ODD_BAND}", "wrdata odd.txt i(vg) i(vd) i(vbb) i(vf) i(vtp) i(vtn) i(vqp) i(vqn)"]
@@ -138,7 +138,7 @@ def main():
     control += [f"ac {ODD_BAND}", "wrdata substrate.txt i(vg) i(vd) i(vbb)"]
     control += excite(vtp=(1, 0), vtn=(1, 0), vlp=(1, 0), vln=(1, 0))
     control += [f"ac {EVEN_BAND}", "wrdata even.txt i(vtp) i(vtn) i(vlp) i(vln)"]
-    control += odd_load(env, [(code, CENTRE_VTUNE) for code in range(32)])
+    control += odd_load(env, [(CENTRE_CODE, CENTRE_VTUNE)])
     env.run("negr", netlist + "\n" + "\n".join(control + [".endc"]))
 
     freq, (*gate_port, feed, core_p, core_n, coil_p, coil_n) = read_complex(env.folder / "odd.txt", 8)
@@ -176,35 +176,48 @@ def main():
     figure("even_f_mhz", f_even / 1e6)
     figure("even_ratio", ratio_even)
 
-    # small-signal f at every code, shifted to the transient's f at code 16
+    # the code that the trim picks at 1.2 V and 25 C, held here as in the part
+    tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
+    counter = simulated(lambda code: oscillation(tester, code, CENTRE_VTUNE, tag="_trim")[0])
+    try:
+        codes = [stepped_trim(counter).code]
+        figure("trim_transients", len(counter.counts))
+        if (env.vdd, env.temp) == (TRIM_VDD, TRIM_TEMP):
+            figure("large_signal_shift_pct", (1 - counter(CENTRE_CODE) / (f_direct / 1e6)) * 100)
+    except MeasurementError as error:
+        # A macro that does not oscillate still gets its ratio judged, at both codes about small-signal f.
+        print(f"negr: no oscillation at {TRIM_VDD:g} V, {TRIM_TEMP:g} C ({error}), codes from small-signal f",
+              file=sys.stderr)
+        codes = small_signal_codes(env, netlist, freq, y_core, load)
+    figure("trim_code", codes[0])
+
+    # least ratio over the tuning range at that code
+    points = [(code, vtune) for code in codes for vtune in TUNING]
+    fresh = [point for point in points if point != (CENTRE_CODE, CENTRE_VTUNE)]
+    run_loads(env, "negr_trimmed", netlist, fresh)
+    results = {point: oscillation_point(freq, y_core, load(*point)) for point in points}
+    for vtune in TUNING:
+        figure(f"ratio_{int(round(vtune * 10)):02d}", min(results[code, vtune][1] for code in codes))
+    at, ratio = min(results.values(), key=lambda result: result[1])
+    figure("f_osc_mhz", at / 1e6, 6)
+    figure("gm_ratio", ratio)
+
+
+def run_loads(env, name, netlist, points):
+    env.run(name, netlist + "\n" + "\n".join([".control", "save i(vlp) i(vln)"] + odd_load(env, points) + [".endc"]))
+
+
+def small_signal_codes(env, netlist, freq, y_core, load):
+    """The two codes about 2440 MHz by small-signal f at this corner, for a macro that does not oscillate."""
+    run_loads(env, "negr_codes", netlist, [(code, CENTRE_VTUNE) for code in range(32)])
     small = {}
     for code in range(32):
         found = crossings(freq, y_core, load(code, CENTRE_VTUNE))
         if len(found) != 1:
             raise AnalysisError(f"code {code}: {len(found)} resonances")
         small[code] = found[0][0] / 1e6
-    # A macro that does not oscillate still gets its ratio judged, at codes from small-signal f.
-    try:
-        f_transient, _ = oscillation(env, CENTRE_CODE, CENTRE_VTUNE)
-        shift = f_transient / small[CENTRE_CODE]
-        figure("large_signal_shift_pct", (1 - shift) * 100)
-    except MeasurementError as error:
-        print(f"negr: no oscillation at code {CENTRE_CODE} ({error}), codes from small-signal f", file=sys.stderr)
-        shift = 1.0
-    estimated = {code: f * shift for code, f in small.items()}
-    upper = max([code for code, f in estimated.items() if f >= TARGET_MHZ], default=0)
-    codes = sorted({upper, min(upper + 1, 31)})
-    figure("trim_code", min(codes, key=lambda code: abs(estimated[code] - TARGET_MHZ)))
-
-    # least ratio over both trim candidates across the tuning range
-    points = [(code, vtune) for code in codes for vtune in TUNING]
-    # the loads at CENTRE_VTUNE were written by the first run
-    others = [(code, vtune) for code, vtune in points if vtune != CENTRE_VTUNE]
-    env.run("negr_trimmed", netlist + "\n" + "\n".join([".control", "save i(vlp) i(vln)"] + odd_load(env, others) + [".endc"]))
-    at, ratio = min((oscillation_point(freq, y_core, load(code, vtune)) for code, vtune in points),
-                    key=lambda point: point[1])
-    figure("f_osc_mhz", at / 1e6, 6)
-    figure("gm_ratio", ratio)
+    upper = max([code for code, f in small.items() if f >= TARGET_MHZ], default=0)
+    return sorted({upper, min(upper + 1, 31)})
 
 
 if __name__ == "__main__":
