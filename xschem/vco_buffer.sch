@@ -13,16 +13,16 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p5 lab=OUTP}
 C {devices/iopin.sym} -300 -190 0 0 {name=p6 lab=OUTN}
 C {devices/iopin.sym} -300 -160 0 0 {name=p7 lab=NB}
 C {devices/iopin.sym} -300 -130 0 0 {name=p8 lab=EN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF1 l=0.13u w=15u ng=3 model=sg13_lv_nmos spiceprefix=X
-as=3.6p ad=3.6p ps=21.44u pd=21.44u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MF1 l=0.13u w=22.5u ng=3 model=sg13_lv_nmos spiceprefix=X
+as=5.4p ad=5.4p ps=31.44u pd=31.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {15u/0.13u follower: each fF at TP is tank capacitance taken from the divider, and the 0.3 pF load still follows at slow} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MF2 l=0.13u w=15u ng=3 model=sg13_lv_nmos spiceprefix=X
-as=3.6p ad=3.6p ps=21.44u pd=21.44u
+T {22.5u/0.13u follower: into the 0.3 pF load its input conductance is negative and offsets part of the bank's and varactor's loss, which sets the start-up ratio at high codes. A wider one takes code 16 at tt more than 0.5% below 2440 MHz} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MF2 l=0.13u w=22.5u ng=3 model=sg13_lv_nmos spiceprefix=X
+as=5.4p ad=5.4p ps=31.44u pd=31.44u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=TN}
