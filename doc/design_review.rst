@@ -6,8 +6,9 @@ calculations and no simulation. Each row gives the failing case found, its sever
 into the design and the bench or row that shows it. S1 and S2 come from a second reading of the first
 cut, R12 to R22 from a third, after the first cut missed the tuning rows, R23 to R27 from a
 fourth, of the plan to draw the core, the bank and the varactor, R28 to R31 from a fifth, of the
-plan for the model and the noise estimate, and R34 to R36, R41 and R42 from a sixth, after every row was
-met, of the noise estimate, the bank at full swing and the run time. The state column says how far the
+plan for the model and the noise estimate, R34 to R36, R41 and R42 from a sixth, after every row was
+met, of the noise estimate, the bank at full swing and the run time, and R43 from the start-up ratio at
+the held code. The state column says how far the
 design goes today. Its figures come from the last ``signoff run signoff/tacit-tank.toml``, on the
 extracted core, bank and varactor, unless the row names another run.
 
@@ -28,15 +29,15 @@ extracted core, bank and varactor, unless the row names another run.
      - serious
      - 6 nH coil, loaded Q at least 10.5, gm near w (C1+C2), sizing from the exact expression
      - ``negr`` analysis beside ``.ac``; rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the extracted cells (worst 2.05, fast, 85 C); loaded Q 12.8 at tt on the
-       schematic (``make shares``)
+     - met at every corner and at the low-supply, hot crossings on the extracted cells (worst 2.03, ff
+       with bcs passives, 1.08 V, 85 C); loaded Q 13.3 at tt on the schematic (``make shares``)
    * - R2
      - Each half is a grounded Colpitts, so the even mode (a quarter of the odd-mode L) resonates near
        6 GHz with a ratio of about 1.6, and the enable edge kicks it.
      - serious
      - R_ct from VDD to the coil's centre tap (no DC flows in it)
      - ``negr`` even-mode ``.ac``; row even_mode
-     - met at every corner on the extracted cells (worst 0.53, fast, -20 C)
+     - met at every corner on the extracted cells (worst 0.54, fast, -20 C)
    * - R3
      - "Q = 12 per half" gave 1.57 ohm per half and a differential Q of 19.
      - serious
@@ -57,21 +58,21 @@ extracted core, bank and varactor, unless the row names another run.
      - serious
      - Code 16 centred on the transient frequency, model takes the divider at steady-state Gm
      - row model_agreement, ``negr`` prints large_signal_shift_pct
-     - code 16 at 2436.0 MHz at tt on the extracted cells (shift 4.8%, ``negr``); model not built
+     - code 16 at 2429.8 MHz at tt on the extracted cells (shift 4.9%, ``negr``); model within 0.15%
    * - R6
      - cap_cmim moves 10% each way, so a 6 to 9 MHz LSB misses the fast corner by 12 to 33 MHz.
      - serious
      - LSB 8 to 10 MHz at tt, cap_cmim at most 75% of the tank, closer of the last two codes, re-
        centring after extraction
      - row trim, at every process corner
-     - met at every corner on the extracted cells (codes 8, 16 and 26, error at most 1.6 MHz); the LSB
+     - met at every corner on the extracted cells (codes 7, 15 and 25, error at most 3.7 MHz); the LSB
        is 7.8 MHz, taken finer by R20 and listed as a budget miss
    * - R7
      - 70 MHz of reach above 0.6 V leaves a drifted die 1.5 MHz short of 2484 MHz.
      - serious
      - Reach from the trimmed point as in R20
      - rows tuning_low, tuning_high
-     - met at every corner on the extracted cells with 6.2 MHz to spare at the upper end and 9.6 MHz at
+     - met at every corner on the extracted cells with 6.8 MHz to spare at the upper end and 7.5 MHz at
        the lower
    * - R8
      - The 1 mV seed decays for tens of ns before the core has gain, and an ``.ic`` without uic invents
@@ -88,7 +89,7 @@ extracted core, bank and varactor, unless the row names another run.
      - VTUNE through 1 kOhm, Kvco at most 300 MHz/V, gate bias resistors budgeted, tuning term in the
        model
      - row noise
-     - noise bench not built; peak Kvco 155 MHz/V (``tune``)
+     - met; VTUNE source -127.5 and gate bias -125.6 dBc/Hz at worst (fast, 85 C, ``noise``)
    * - R10
      - Varactor gates at VSS tune on the depletion tail, with 38% of the range above the midpoint.
      - serious
@@ -105,11 +106,11 @@ extracted core, bank and varactor, unless the row names another run.
      - A start-up ratio taken at code 16 and 0.6 V is a setting the die never uses. At the fast corner
        the trimmed code is near 30, and the ratio falls roughly as f cubed across the tuning range.
      - serious
-     - ``negr`` estimates the corner's trimmed code (small-signal f at every code, scaled to the
-       transient f at code 16) and prints the least ratio over both codes around 2440 MHz at VTUNE 0.2,
-       0.6 and 1.0 V
-     - rows startup_ratio, startup_ratio_mismatch
-     - met at every corner on the extracted cells; 2.05 at worst against the 2.3 budget, listed
+     - ``negr`` runs the trim's counts at 1.2 V and 25 C at the corner's process, holds that code and
+       prints the least ratio at VTUNE 0.2, 0.6 and 1.0 V
+     - rows startup_ratio, startup_ratio_mismatch; ``signoff/startup_crossings.toml``
+     - met at every corner and crossing judged on the extracted cells; 2.03 at worst against the 2.3
+       budget, listed
    * - S2
      - Noise on VB reaches both varactor gates together and so acts with the full Kvco, like VTUNE
        noise, but the phase-noise model counted only VTUNE's source and the gate resistors.
@@ -117,15 +118,15 @@ extracted core, bank and varactor, unless the row names another run.
      - VB filter sized for its own budget line, VB noise from ``.noise`` at 1 MHz with its filter and
        reference device, times the full Kvco, in the model's total
      - row noise; ``make vbnoise``
-     - VB filter built (600 kOhm, 21.7 pF, 12 kHz). ``make vbnoise`` gives 1.55 nV/sqrt(Hz) on VB at 1
-       MHz at tt and 1.65 at 85 C, a -130.7 dBc/Hz line at 250 MHz/V. Noise bench and model not built
+     - VB filter built (600 kOhm, 21.7 pF, 12 kHz). The ``noise`` bench takes VB's density at the gates:
+       -156.6 to -164.9 dBc/Hz at 1 MHz
    * - R12
      - The core's bulk at VSS makes gmb a loss at the feedback node: about 76% of the ceiling w Cs/2
        and a worst ratio of 2.07.
      - serious
      - M1, M2 in isolboxes with the bulk at the source, two boxes a device
      - rows startup_ratio, startup_ratio_mismatch; ``negr`` analysis against ``.ac``
-     - built and drawn; worst ratio 2.05 on the extracted cells, analysis within 0.53%. Magic extracts
+     - built and drawn; worst ratio 2.03 on the extracted cells, analysis within 0.54%. Magic extracts
        no box, so the core's own netlist puts them back (R19)
    * - R13
      - A varactor at 18% of the side spans about 50 MHz, and gates near 0.6 V are not the steepest
@@ -134,7 +135,7 @@ extracted core, bank and varactor, unless the row names another run.
      - Two Nx = 8 varicaps behind 3 x 30 um coupling units a side (32% of the side), VB 0.40 V from the
        reference current
      - rows tuning_low, tuning_high; ``tune``; ``make shares``
-     - met; 112.5 MHz at tt, code 16 (design notes); varactor 31.5% of the side (``make shares``)
+     - met; 112.5 MHz at tt, code 16 (design notes); varactor 31.0% of the side (``make shares``)
    * - R14
      - A bank unit Q of 80 keeps 7.8 fF off a unit, 426 fF at code 16, and buys back little loss.
      - serious
@@ -152,7 +153,7 @@ extracted core, bank and varactor, unless the row names another run.
      - serious
      - More even-mode damping, at most 0.8 at every corner
      - row even_mode
-     - met (worst 0.53, fast, -20 C)
+     - met (worst 0.54, fast, -20 C)
    * - R17
      - Kvco about doubles with the larger varactor, so the tuning-port, gate-bias and VB terms grow,
        and VB from an ideal source is not the IP.
@@ -160,7 +161,7 @@ extracted core, bank and varactor, unless the row names another run.
      - VB from the reference current by the kit's devices and filtered; each term printed by the noise
        bench
      - row noise; ``make vbnoise``
-     - VB built (0.40 V, 1.65 nV/sqrt(Hz) at 85 C); noise bench not built
+     - VB built (0.40 V); each term printed by ``noise``, the VB term -156.6 dBc/Hz at worst
    * - R18
      - The trial varactor used Nx = 15 and 48 um capacitors, past the kit's generators, and the first
        cut's 60 um to 126 um capacitors break MIM.g.
@@ -188,21 +189,20 @@ extracted core, bank and varactor, unless the row names another run.
      - Reach at least 55.5 MHz up and 51.5 MHz down at every corner; VB places the window; finer LSB as
        an option
      - rows tuning_low, tuning_high; ``tune`` prints reach_up_mhz and reach_down_mhz
-     - rows met with 6.2 MHz to spare; the reach budget is missed (52.8 up, 49.0 down at slow, 85 C,
-       1.32 V) and listed; the rows hold because the drift is 6.3 MHz and the residual 1.6 MHz
+     - rows met with 6.8 MHz to spare; the reach budget is missed (52.8 up, 49.1 down at slow, 85 C,
+       1.32 V) and listed; the rows hold because the drift is 6.1 MHz and the residual 3.7 MHz
    * - R21
      - Raising R_ct above w L_e makes the even mode worse, since the coil's even-mode loss falls.
      - serious
      - R_ct sized from the even-mode ``.ac`` at slow, -20 C: 31.5 Ohm
      - row even_mode; the sweep in the design notes
-     - met (worst 0.53)
+     - met (worst 0.54)
    * - R22
      - Tuning noise terms taken at 220 MHz/V and 25 C understate them at the peak Kvco and 85 C.
      - minor
      - Terms at the peak Kvco and 85 C, peak Kvco at most 250 MHz/V, gate-bias resistance doubled
      - row noise; ``tune`` prints kvco_peak_mhz_per_v
-     - peak Kvco 155 MHz/V; gate bias 410 kOhm (-119.8 dBc/Hz at 250 MHz/V, hand calculation); noise
-       bench not built
+     - peak Kvco 157 MHz/V (``noise``); gate bias 912 kOhm at tt (R42)
    * - R23
      - The bank's bias resistor is drawn as one straight rhigh body, which the kit models as one segment
        with half its capacitance at each end. The design notes read an off-unit Q of 88 with one segment
@@ -234,7 +234,7 @@ extracted core, bank and varactor, unless the row names another run.
      - Code 16 within 0.5% of 2440 MHz at tt and 0.6 V on the extracted cells, re-centred without giving
        up the start-up ratio
      - ``vco`` at tt; rows trim, startup_ratio
-     - 2436.0 MHz (-0.16%) after three recorded designs (design notes)
+     - 2429.8 MHz (-0.42%) with the followers widened for R43 (design notes)
    * - R27
      - The first drawing's boxes held one ring of eight fingers, 200 Ohm of p-well in the kit's model,
        which cost 4% of the start-up ratio at fast and 85 C against 100 Ohm.
@@ -242,7 +242,7 @@ extracted core, bank and varactor, unless the row names another run.
      - Two rings of four fingers a box, 100 Ohm
      - ``negr`` at fast on copies of the extracted core with the ptap1 value changed (design notes); rows
        core_ratio, startup_ratio
-     - built; 2.05 at worst (fast, 85 C)
+     - built; 2.07 at worst (fast, 85 C), 2.03 at ff with bcs passives, 1.08 V, 85 C
    * - R28
      - The tuning-port terms of the noise taken at the average Kvco understate them, since the varactor is
        steepest inside the range (R22).
@@ -268,14 +268,14 @@ extracted core, bank and varactor, unless the row names another run.
      - The model averages the varactor over its swing at each corner from driven runs of the pair at
        ten amplitudes; ``noise`` takes Q, Ps and f0 at the swing of that corner's transient
      - ``noise`` prints amplitude_v (transient) beside amplitude_model_v; row noise
-     - 1.42 V to 1.65 V differential peak over the corners; the model within 1.5% of the transient
+     - 1.43 V to 1.66 V differential peak over the corners; the model within 1.5% of the transient
    * - R31
      - A model checked only at tt can miss the corners.
      - serious
      - ``model`` compares at code 16 and 0.6 V and at the model's trimmed code at 0.2 V and 1.0 V, at all three
        corners
      - row model_agreement
-     - 0.14% at worst (slow, code 9 at 1.0 V)
+     - 0.15% at worst (slow, code 8 at 1.0 V)
    * - R34
      - An off bank unit's inner nodes float and dip below VSS at the tank's swing, so the off switch and
        its pull-downs conduct, the bank's Q at code 16 falls at the swing, and low codes settle in
@@ -296,8 +296,8 @@ extracted core, bank and varactor, unless the row names another run.
        checked on a tone; the ISF recorded as a second white estimate
      - ``noise`` prints every K, density and term; ``make fm-check`` and ``make isf`` (design notes);
        rows noise, noise_stretch
-     - -119.8 dBc/Hz at worst (fast, 85 C); the shared tail through NT is the largest low-frequency term
-       (-124.8 at worst), the core halves -148.0 at worst; the tone's sidebands within 1 dB of K A / (2 fm)
+     - -120.0 dBc/Hz at worst (fast, 85 C); the shared tail through NT is the largest low-frequency term
+       (-125.2 at worst), the core halves -148.4 at worst; the tone's sidebands within 1 dB of K A / (2 fm)
    * - R36
      - At slow, -20 C, 1.08 V the tail legs leave saturation for about a fifth of each cycle, which
        ``.noise`` at the DC bias does not see.
@@ -305,7 +305,7 @@ extracted core, bank and varactor, unless the row names another run.
      - The sensitivities are measured on the oscillating macro at every corner and temperature, so they
        carry it
      - ``noise`` at slow
-     - both legs 11.04 MHz/mA at slow, -20 C against 12.47 at tt; NT term -129.8 there
+     - both legs 10.31 MHz/mA at slow, -20 C against 11.87 at tt; NT term -130.4 there
    * - R41
      - CI on two cores took 79 of its 120 minutes, and the sensitivity runs, the ISF and the tone check
        would add more than the rest.
@@ -322,4 +322,11 @@ extracted core, bank and varactor, unless the row names another run.
      - minor
      - Four 0.5 um x 70 um rhigh bodies a side in the varactor's gate bias, 912 kOhm at tt
      - ``noise`` prints gate_bias_dbc; row varactor_change of ``signoff/vco_varactor.toml``
-     - gate bias -125.5 and the tuning port -123.3 at fast, 85 C
+     - gate bias -125.6 and the tuning port -123.4 at fast, 85 C
+   * - R43
+     - Start-up ratio 1.989 and 1.995 at ff and ss with bcs passives, 1.08 V, 85 C, at the code trimmed
+       at 1.2 V and 25 C.
+     - minor
+     - ``negr`` holds the trim's code; followers 22.5 um
+     - ``signoff/startup_crossings.toml``
+     - met, 2.03 and 2.05

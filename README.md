@@ -54,48 +54,61 @@ varactor extracted from their layouts (capacitance only, the core's isolboxes an
 and the tail and the buffer from their schematics, at the three locked corners: tt (1.2 V, 25 C), slow
 (ss, 1.08 V, wcs passives) and fast (ff, 1.32 V, bcs passives), each at -20 C and 85 C where the row asks
 for both, and at 1.08 V and 1.32 V for the tuning rows. `signoff` labels the rows "met on the schematic"
-because two of the five cells are not drawn.
+because two of the five cells are not drawn. The start-up ratio is also judged at two crossings of the
+specification's ranges where it is least, ff and ss transistors with bcs passives at 1.08 V and 85 C, by
+`signoff run signoff/startup_crossings.toml`.
 
 | Row | Limit | tt | Worst | At | State |
 |---|---|---|---|---|---|
-| Start-up ratio at the trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 | fast, 85 C | met |
-| Start-up ratio, 30 mismatch samples | at least 2 | 2.26 to 2.30 | 2.26 | tt, sample 24 | met |
+| Start-up ratio at the code trimmed at 1.2 V and 25 C, VTUNE 0.2 V to 1.0 V | at least 2 | 2.25 (85 C) | 2.07 | fast, 85 C (code 25, 0.2 V) | met |
+| The same at the low-supply, hot crossings | at least 2 | | 2.03 | ff, bcs, 1.08 V, 85 C (code 25, 0.2 V) | met |
+| Start-up ratio, 30 mismatch samples | at least 2 | 2.32 to 2.36 | 2.32 | tt, sample 13 | met |
 | Start-up t90 from the enable edge | at most 200 ns | 15.1 ns (85 C) | 15.9 ns | slow, 85 C | met |
-| Even-mode ratio | at most 1 | 0.52 (-20 C) | 0.53 | fast, -20 C | met |
-| Trim error at the verified code | at most 7 MHz | 2.0 MHz (code 16) | 2.0 MHz (code 16) | tt | met |
-| Tuning, lower end | at most 2400 MHz | 2383.8 MHz (85 C, 1.32 V) | 2389.9 MHz | slow, -20 C, 1.32 V | met |
-| Tuning, upper end | at least 2484 MHz | 2489.9 MHz (85 C, 1.32 V) | 2489.8 MHz | slow, 85 C, 1.08 V | met |
-| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1267.5 mVpp (85 C) | 1101.3 mVpp | slow, 85 C | met |
-| Power | at most 16 mW | 10.13 mW | | tt | met |
-| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1344.9 mVpp | | tt | met |
-| Function at every corner | at least 400 mVpp | 1283.9 mVpp (85 C) | 1125.6 mVpp | slow, 85 C | met |
-| Phase noise at 1 MHz (model estimate) | at most -110 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz | fast, 85 C | met |
-| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz | fast, 85 C | met |
-| Supply pushing, stretch | at most 20 MHz/V | 2.9 MHz/V | 2.9 MHz/V | tt | met |
-| Model against transient | at most 1% | 0.13% | 0.14% | slow | met |
+| Even-mode ratio | at most 1 | 0.52 (-20 C) | 0.54 | fast, -20 C | met |
+| Trim error at the verified code | at most 7 MHz | 1.0 MHz (code 15) | 3.7 MHz (code 7) | slow | met |
+| Tuning, lower end | at most 2400 MHz | 2385.0 MHz (85 C, 1.32 V) | 2392.5 MHz | slow, -20 C, 1.32 V | met |
+| Tuning, upper end | at least 2484 MHz | 2490.8 MHz (85 C, 1.32 V) | 2490.8 MHz | tt, 85 C, 1.32 V | met |
+| Buffered swing, codes 0 and 31 | at least 400 mVpp | 1315.9 mVpp (85 C) | 1224.8 mVpp | slow, 85 C | met |
+| Power | at most 16 mW | 10.19 mW | | tt | met |
+| Function at tt (swing, code 16, 0.6 V) | at least 400 mVpp | 1401.1 mVpp | | tt | met |
+| Function at every corner | at least 400 mVpp | 1354.7 mVpp (85 C) | 1236.4 mVpp | slow, 85 C | met |
+| Phase noise at 1 MHz (model estimate) | at most -110 dBc/Hz | -121.6 dBc/Hz | -120.0 dBc/Hz | fast, 85 C | met |
+| Phase noise at 1 MHz, stretch | at most -116 dBc/Hz | -121.6 dBc/Hz | -120.0 dBc/Hz | fast, 85 C | met |
+| Supply pushing, stretch | at most 20 MHz/V | 2.6 MHz/V | 2.6 MHz/V | tt | met |
+| Model against transient | at most 1% | 0.13% | 0.15% | slow | met |
 
-In the same run, the `vco` bench at tt runs at 2435.6 MHz at code 16 and 0.6 V (0.18% below 2440 MHz
-before trimming) with 1345 mVpp at the outputs, reaches 90% of its final swing 13.8 ns after the enable
-edge and draws 10.13 mW. The trim lands on codes 8, 16 and 26 at slow, tt and fast. With the code held,
-`tune` reaches at least 52.9 MHz up and 49.1 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
-by 6.2 MHz at most over temperature and supply (slow), and the model's steepest Kvco at the trimmed code is
+In the same run, the `vco` bench at tt runs at 2429.8 MHz at code 16 and 0.6 V (0.42% below 2440 MHz
+before trimming) with 1401 mVpp at the outputs, reaches 90% of its final swing 13.4 ns after the enable
+edge and draws 10.19 mW. The trim lands on codes 7, 15 and 25 at slow, tt and fast. With the code held,
+`tune` reaches at least 52.8 MHz up and 49.1 MHz down from f(0.6 V) (slow, 85 C, 1.32 V), f(0.6 V) drifts
+by 6.1 MHz at most over temperature and supply (slow), and the model's steepest Kvco at the trimmed code is
 157 MHz/V (`noise`, fast, -20 C). The series-feedback analysis agrees with `.ac` on the core within
-0.53% in start-up ratio and 0.21% in frequency (`negr`, worst at fast, 85 C).
+0.54% in start-up ratio (fast, 85 C) and 0.21% in frequency (fast, -20 C) (`negr`).
+
+`negr` judges the start-up ratio where the part works: it runs the trim's counts at 1.2 V and 25 C at the
+corner's process, holds that code at the corner's supply and temperature, and takes the least ratio over
+VTUNE 0.2 V, 0.6 V and 1.0 V. The least falls at the low end of the tuning range and the top of the bank,
+where the tank runs lowest in frequency, and at 85 C and 1.08 V, where the core's negative conductance is
+least: 2.03 at ff with bcs passives (code 25) and 2.05 at ss with bcs passives (code 28), both at 1.08 V
+and 85 C. The source followers' input conductance into the mixer's 0.3 pF is negative and gives back part
+of the bank's and varactor's loss, so the ratio counts on that load.
 
 The phase noise is the model's estimate (`tacit_tank/model.py`): Leeson's expression with F from `.noise`
 of the core at its bias and the loaded Q and swing of the extracted tank, and a term K^2 S / (2 fm^2) for
 each noise that moves the frequency from baseband. Each sensitivity K is measured on the oscillating macro
 by `tacit_tank/sensitivity.py` (a DC offset at +d and -d at the core halves' gates, the tail legs, NB and
 VB, checked at a second d), and each density S comes from `.noise` of its block at its bias. Their sum over
-the white term sets Leeson's flicker corner, 0.3 to 1.8 MHz over the corners, and the largest of them is
+the white term sets Leeson's flicker corner, 0.27 to 1.7 MHz over the corners, and the largest of them is
 the noise that both tail legs share through their filtered gate NT. The tuning port's terms are taken at
 the model's steepest Kvco. `make fm-check` checks the method on a tone, and `make isf` records the impulse
 sensitivity of the tank as a second estimate of the white term (design notes). The model takes every
-parameter from block runs at the same corner and agrees with the transistor transient within 0.14% in
+parameter from block runs at the same corner and agrees with the transistor transient within 0.15% in
 frequency. The datasheet (`doc/datasheet.md`) holds the pins, the trim procedure, the results with their
 sources and the curves. Three budgets of the plan are missed while their rows are met, and stay in
 `signoff/pending`: the start-up ratio of 2.3, the reach of 55.5 MHz up and 51.5 MHz down, and the LSB of 8
-to 10 MHz.
+to 10 MHz. The list also holds one point outside the locked corners and the crossings of `make crossings`,
+ss with bcs passives at 1.08 V and 85 C, where `tune` reads the upper end of the tuning range at 2483.7 MHz,
+0.3 MHz short.
 
 ## Drawn cells
 
@@ -157,7 +170,7 @@ make isf       # impulse sensitivity of TP and SP at tt from kicked transients, 
 
 `make` alone netlists the five schematics into `build/`. `make test` also draws the three cells, builds
 their extracted netlists, runs the unit tests and `make rules`, and runs `signoff run` on the four drawn-cell
-configurations and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
+configurations, on `signoff/startup_crossings.toml` beside them, and on `signoff/tacit-tank.toml`. `bash .ci/run` installs what the build uses and runs
 `make run` and then `make test`. On a clean clone of commit 9f03199 with an empty HOME it printed
 `CI wall time: 1335 s` on eight cores of the build machine (the `spec` step of the whole macro 1047 s, its
 two faults 105 s) and used 145 minutes of CPU. The same commit, held to two of the cores by `taskset`,
@@ -177,7 +190,7 @@ which paid for them (design notes, shorter frequency runs).
 | `src/` | the hand-written top level and the coil model |
 | `tacit_tank/` | ngspice runner, series-feedback analysis, trim procedure, waveform and tuning measurements, the model (`model.py`), its block runs (`parameters.py`), the noise runs (`noise.py`), the frequency sensitivities of the oscillating macro (`sensitivity.py`) and the impulse sensitivity (`isf.py`) |
 | `benches/` | the command testbenches that `signoff` runs at each corner, three plain ngspice decks for single blocks (`make bank`, `make vbnoise`, `make shares`), and the records run outside CI |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the start-up ratio's crossings, the drawn cells' configurations and the pending list |
 | `layout/` | one Magic script a drawn cell, the kit's KLayout PCells read into Magic (`pcell.py`), the core's and the varactor's own extracted netlists, and the picture script |
 | `rules/` | the project's LU.b and wide-metal checks in KLayout, with their known-answer tests in `tests/test_rules.py` |
 | `tests/` | unit tests; `tests/cases/` holds the planted faults: a buffer gate on the wrong line, the coil's loss worked out from the whole inductance, a core gate on the wrong line, and a bank unit's top-plate via left out |

@@ -25,10 +25,10 @@ varactor pair tunes the band from VTUNE.
 |---|---|
 | Supply | 1.08 V to 1.32 V |
 | Temperature | -20 C to 85 C |
-| Process corners judged | tt (1.2 V, 25 C), slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C) |
+| Process corners judged | tt (1.2 V, 25 C), slow (ss, wcs passives, 1.08 V, -20 C), fast (ff, bcs passives, 1.32 V, 85 C); the start-up ratio also at ff and at ss with bcs passives, 1.08 V, 85 C |
 | VTUNE source impedance | 1 kOhm, as judged; a larger source raises the VTUNE noise term with its resistance |
 | EN and trim pins | driven through 1 kOhm with 100 ps edges, as judged |
-| Load | 0.3 pF from each output to VSS |
+| Load | 0.3 pF from each output to VSS; the followers' input conductance is negative into it, and the start-up ratio counts on that |
 | Coil (lumped model) | 6 nH differential, Q 12 at 2.4 GHz, centre tap to VDD through 31 Ohm |
 
 ## Trim procedure
@@ -46,8 +46,8 @@ the tester and in the testbenches.
 4. Set the chosen code and count once more. The part fails if this reading differs from the first by
    more than 1 MHz, or lies more than 7 MHz from 2440 MHz.
 
-The search takes six or seven counts. The bank's step is 5.8 MHz to 8.8 MHz from code to code (model,
-`make sweep-codes`), and the trim lands on codes 8, 16 and 26 at the slow, typical and fast corners.
+The search takes six or seven counts. The bank's step is 5.7 MHz to 8.7 MHz from code to code (model,
+`make sweep-codes`), and the trim lands on codes 7, 15 and 25 at the slow, typical and fast corners.
 
 ## Results
 
@@ -58,22 +58,22 @@ named beside it. Extracted means the core, bank and varactor were simulated from
 
 | Quantity | Condition | Limit | Typical | Worst | Source, run |
 |---|---|---|---|---|---|
-| Start-up ratio (negative over loss conductance) | trimmed codes, VTUNE 0.2 V to 1.0 V | at least 2 | 2.20 (85 C) | 2.05 (fast, 85 C) | extracted, `negr` |
-| Start-up ratio, 30 mismatch samples | tt, code 16 | at least 2 | 2.26 to 2.30 | 2.26 | extracted, `negr` |
+| Start-up ratio (negative over loss conductance) | code trimmed at 1.2 V and 25 C, held; VTUNE 0.2 V to 1.0 V | at least 2 | 2.25 (85 C) | 2.03 (ff, bcs passives, 1.08 V, 85 C, code 25, 0.2 V) | extracted, `negr` (the sign-off run and `signoff/startup_crossings.toml`) |
+| Start-up ratio, 30 mismatch samples | tt, each sample at its own trimmed code (15, once 14) | at least 2 | 2.32 to 2.36 | 2.32 | extracted, `negr` |
 | Start-up time to 90% | from the EN edge, 1 mV seed | at most 200 ns | 15.1 ns (85 C) | 15.9 ns (slow, 85 C) | extracted, `vco` |
-| Even-mode ratio | | at most 1 | 0.52 (-20 C) | 0.53 (fast, -20 C) | extracted, `negr` |
-| Frequency at code 16, 0.6 V, untrimmed | tt | | 2435.6 MHz | | extracted, `vco` |
-| Trim error at the verified code | 1.2 V, 25 C | at most 7 MHz | 2.0 MHz (code 16) | 2.0 MHz (tt, code 16) | extracted, `trim` |
-| Tuning, lower end (trimmed code held) | both temperatures and supplies | at most 2400 MHz | 2384 MHz | 2389.9 MHz (slow, -20 C, 1.32 V) | extracted, `tune` |
-| Tuning, upper end (trimmed code held) | both temperatures and supplies | at least 2484 MHz | 2490 MHz | 2489.8 MHz (slow, 85 C, 1.08 V) | extracted, `tune` |
+| Even-mode ratio | | at most 1 | 0.52 (-20 C) | 0.54 (fast, -20 C) | extracted, `negr` |
+| Frequency at code 16, 0.6 V, untrimmed | tt | | 2429.8 MHz | | extracted, `vco` |
+| Trim error at the verified code | 1.2 V, 25 C | at most 7 MHz | 1.0 MHz (code 15) | 3.7 MHz (slow, code 7) | extracted, `trim` |
+| Tuning, lower end (trimmed code held) | both temperatures and supplies | at most 2400 MHz | 2385.0 MHz (85 C, 1.32 V) | 2392.5 MHz (slow, -20 C, 1.32 V) | extracted, `tune` |
+| Tuning, upper end (trimmed code held) | both temperatures and supplies | at least 2484 MHz | 2490.8 MHz (85 C, 1.32 V) | 2490.8 MHz (tt, 85 C, 1.32 V) | extracted, `tune` |
 | Peak Kvco | trimmed code, 0.2 V to 1.0 V | | 147 MHz/V | 157 MHz/V (fast, -20 C) | model, `noise` |
-| Buffered swing | codes 0 and 31, VTUNE 0.2 V and 1.0 V | at least 400 mVpp | 1268 mVpp (85 C) | 1101 mVpp (slow, 85 C) | extracted, `drive` |
-| Tank swing, differential peak | trimmed code, 0.6 V | | 1.56 V | 1.42 V (fast, 85 C) | extracted, `noise` |
-| Phase noise at 1 MHz | trimmed code, 0.6 V | at most -110 dBc/Hz | -121.4 dBc/Hz | -119.8 dBc/Hz (fast, 85 C) | model (Leeson with measured low-frequency terms, F from `.noise`, extracted tank), `noise` |
-| Leeson's flicker corner | trimmed code, 0.6 V | | 994 kHz | 1814 kHz (fast, -20 C) | model, `noise` |
-| Supply pushing | code 16, 0.6 V, 1.08 V to 1.32 V | | 2.9 MHz/V | 2.9 MHz/V (tt) | extracted, `push` |
-| Power | tt, steady oscillation | at most 16 mW | 10.13 mW | | extracted, `vco` |
-| Model against transient | code 16 and the trimmed code, three corners | at most 1% | 0.13% | 0.14% (slow) | model and extracted, `model` |
+| Buffered swing | codes 0 and 31, VTUNE 0.2 V and 1.0 V | at least 400 mVpp | 1316 mVpp (85 C) | 1225 mVpp (slow, 85 C) | extracted, `drive` |
+| Tank swing, differential peak | trimmed code, 0.6 V | | 1.57 V | 1.43 V (fast, 85 C) | extracted, `noise` |
+| Phase noise at 1 MHz | trimmed code, 0.6 V | at most -110 dBc/Hz | -121.6 dBc/Hz | -120.0 dBc/Hz (fast, 85 C) | model (Leeson with measured low-frequency terms, F from `.noise`, extracted tank), `noise` |
+| Leeson's flicker corner | trimmed code, 0.6 V | | 922 kHz | 1699 kHz (fast, -20 C) | model, `noise` |
+| Supply pushing | code 16, 0.6 V, 1.08 V to 1.32 V | | 2.6 MHz/V | 2.6 MHz/V (tt) | extracted, `push` |
+| Power | tt, steady oscillation | at most 16 mW | 10.19 mW | | extracted, `vco` |
+| Model against transient | code 16 and the trimmed code, three corners | at most 1% | 0.13% | 0.15% (slow) | model and extracted, `model` |
 
 The phase-noise figure is an estimate. ngspice has no periodic noise analysis, so F comes from `.noise`
 of the core at its DC bias. Every noise that moves the frequency from baseband adds K^2 S / (2 fm^2), with
@@ -83,29 +83,29 @@ white term is Leeson's flicker corner. At 1 MHz and the worst corner (fast, 85 C
 
 | Term | dBc/Hz at 1 MHz, fast, 85 C |
 |---|---|
-| Leeson's white term (F 4.19 dB, loaded Q 11.79, Ps -0.36 dBm) | -125.2 |
-| tail current shared by both legs through NT | -126.0 |
-| each tail leg's own devices | -140.0 |
-| each core half, referred to its gates | -156.4 |
-| varactor gate bias | -125.5 |
-| VTUNE source (1 kOhm) | -127.4 |
-| total | -119.8 |
+| Leeson's white term (F 4.23 dB, loaded Q 11.94, Ps -0.33 dBm) | -125.3 |
+| tail current shared by both legs through NT | -126.4 |
+| each tail leg's own devices | -140.3 |
+| each core half, referred to its gates | -156.9 |
+| varactor gate bias | -125.6 |
+| VTUNE source (1 kOhm) | -127.5 |
+| total | -120.0 |
 
 The estimate leaves out the tail's noise near 2 f0 that the core mixes down and the core's noise over its
-cycle beyond what the ISF record below shows. Below about 30 kHz the VB bias of the varactor gates
-dominates with its mirror's flicker noise (figure below), and from 50 kHz to 500 kHz the shared tail; a
-synthesizer's loop suppresses that range.
+cycle beyond what the ISF record below shows. Up to 20 kHz to 50 kHz the VB bias of the varactor gates
+dominates with its mirror's flicker noise (figure below), and from there to about 1 MHz the varactor's
+gate bias and the shared tail; a synthesizer's loop suppresses that range.
 
 The frequency moves with these inputs at the trimmed code and 0.6 V (`noise`, extracted, sensitivities by
 central differences of two transients):
 
 | Input | tt, 25 C | Range over the corners |
 |---|---|---|
-| VTUNE (model, steepest) | 147 MHz/V | 138 to 158 MHz/V |
-| varactor gate bias VB | -145.5 MHz/V | -137.7 to -154.4 MHz/V |
-| current added to both tail legs | 12.5 MHz/mA | 9.9 to 12.5 MHz/mA |
-| current added to one tail leg | 6.3 MHz/mA | 4.9 to 6.3 MHz/mA |
-| supply (pushing, `push`) | 2.9 MHz/V | 1.7 to 2.9 MHz/V |
+| VTUNE (model, steepest) | 147 MHz/V | 138 to 157 MHz/V |
+| varactor gate bias VB | -144.9 MHz/V | -137.3 to -153.5 MHz/V |
+| current added to both tail legs | 11.9 MHz/mA | 9.3 to 11.9 MHz/mA |
+| current added to one tail leg | 6.0 MHz/mA | 4.6 to 6.0 MHz/mA |
+| supply (pushing, `push`) | 2.6 MHz/V | 1.4 to 2.6 MHz/V |
 
 ## Curves
 

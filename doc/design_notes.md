@@ -246,7 +246,10 @@ stand as above, with two changes. The p-well is now 100 Ohm a box in the kit's m
 nothing would give 2% (2.01 against 2.05 from `negr` at fast on the first attempt's sizes, the p-well
 section below). The upper tuning row has 6.2 MHz to spare, so spending it on the divider's share would
 give about 6% of ratio (about 2.17 at fast and 85 C) and leave that row no margin, short of the 12% the
-budget asks there.
+budget asks there. Since then `negr` judges the ratio at the code that the trim picks at 1.2 V and 25 C,
+and the buffer's followers are wider (the section on the held code, below): the sign-off run gives 2.07
+at fast and 85 C, 2.18 at fast and -20 C and 2.25 at tt and 85 C, and 2.03 at ff with bcs passives,
+1.08 V and 85 C.
 
 ## VB from the reference current, and filter capacitors Magic can draw
 
@@ -344,20 +347,22 @@ under half again.
 `make crossings` runs the bench that holds each block's rows (`negr` for the core, `vco` for the tail,
 `trim` for the bank, `tune` for the varactor, `drive` for the buffer) once at each crossing of the
 specification's ranges, at that corner's own temperature and supply, with `signoff sim` on
-`benches/records.toml`. The `trim` bench there trims at the crossing itself, and `tune` trims at 1.2 V and
-25 C as it always does.
+`benches/records.toml`. The `trim` bench there trims at the crossing itself, while `tune` and `negr` hold
+the code that the trim picks at 1.2 V and 25 C, as the part does.
 
-| Crossing | Start-up ratio | Even mode | t90 (ns) | Trim code, error (MHz) | Tuning low, high (MHz) | Drive (mVpp) |
+| Crossing | Start-up ratio (code) | Even mode | t90 (ns) | Trim code, error (MHz) | Tuning low, high (MHz) | Drive (mVpp) |
 |---|---|---|---|---|---|---|
-| slow and cold at high supply (ss, 1.32 V, -20 C, wcs) | 2.69 | 0.67 | 12.5 | 8, 3.4 | 2390.9, 2501.1 | 1396 |
-| fast and hot at low supply (ff, 1.08 V, 85 C, bcs) | 2.10 | 0.54 | 14.1 | 28, 2.3 | 2382.5, 2494.2 | 1197 |
-| slow transistors, fast passives (ss, 1.08 V, -20 C, bcs) | 2.30 | 0.65 | 12.7 | 31, 1.4 | 2389.2, 2491.8 | 1302 |
-| fast transistors, slow passives (ff, 1.32 V, 85 C, wcs) | 2.43 | 0.55 | 14.3 | 5, 1.9 | 2383.2, 2503.5 | 1320 |
+| slow and cold at high supply (ss, 1.32 V, -20 C, wcs) | 2.69 (7) | 0.54 | 14.8 | 8, 3.7 | 2392.5, 2498.9 | 1403 |
+| fast and hot at low supply (ff, 1.08 V, 85 C, bcs) | 2.03 (25) | 0.46 | 17.6 | 25, 2.0 | 2382.8, 2494.5 | 1235 |
+| slow transistors, fast passives (ss, 1.08 V, -20 C, bcs) | 2.19 (28) | 0.55 | 13.1 | 28, 0.3 | 2387.0, 2490.5 | 1306 |
+| fast transistors, slow passives (ff, 1.32 V, 85 C, wcs) | 2.44 (5) | 0.45 | 18.3 | 5, 1.8 | 2384.3, 2498.8 | 1373 |
 
-Every row holds at every crossing. Two cases are thin. Fast and hot at 1.08 V gives the least start-up
-ratio met anywhere, 2.10, because the core's gm falls with the supply there. Slow transistors with fast
-passives trim to code 31, the top code, so the bank's range just covers that crossing; the finer step
-of `lsb_budget` is what spends that margin.
+Every row holds at every crossing (`make crossings` with the followers at 22.5 um). The start-up ratio is
+least fast and hot at 1.08 V, 2.03 at code 25 and VTUNE 0.2 V, and `signoff/startup_crossings.toml`
+keeps that crossing as a row, with ss and bcs passives at 1.08 V and 85 C beside it (2.05 at code 28).
+Slow transistors with fast passives trim to code 28 at the crossing itself, three codes under the top;
+the finer step of `lsb_budget` is what spends that margin. At ss with bcs passives, 1.08 V and 85 C,
+`tune` reads the upper end at 2483.7 MHz, 0.3 MHz short of the tuning row (listed, below).
 
 The first pass of these runs found a fault in the `vco` bench: at two crossings it stopped with "fewer
 than 4 samples in a cycle", because the settling measurement counted the round-off on the idle tank
@@ -496,7 +501,8 @@ Code 16 comes from the `vco` bench at tt and the start-up ratio from `negr` at f
 the trimmed code and VTUNE), both on the extracted cells. The core ratio of attempt 1 is the core
 without its boxes, and those of 2 and 3 are with the boxes and their taps. Attempt 3 is the design. The
 follower's input was 33 fF of the side, and the drive row still holds with 1101 mVpp at worst
-(sign-off run), against 400. The ratio at fast and 85 C is now the core row's only margin, 0.7%.
+(sign-off run), against 400. The ratio at fast and 85 C is now the core row's only margin, 0.7%. The
+followers later grew to 22.5 um for the start-up ratio at the held code (below).
 
 ## Layout failures
 
@@ -596,11 +602,11 @@ on. The densities come from `.noise` of each block at its bias (`low_frequency_n
 
 | Port | Offset | d | K at tt | Density at 1 MHz, tt | Term at tt (dBc/Hz) |
 |---|---|---|---|---|---|
-| core half | DC voltage in series with the half's gates | 5 mV | 7.45 and 8.00 MHz/V | 2.44 nV/sqrt(Hz), everything in the half referred to its gates | -157.8 and -157.2 |
-| tail leg | DC current added to the leg at SP or SN | 50 uA | 6.26 and 6.21 MHz/mA | 23.0 pA/sqrt(Hz), the leg's own MT and MS devices | -139.8 and -139.9 |
-| both legs | DC current added to each leg | 50 uA | 12.47 MHz/mA | 50.9 pA/sqrt(Hz) in each leg, what both share through NT (RT, CT, MREF) | -127.0 |
-| NB | DC voltage in series with the buffer legs' gate bias | 10 mV | 1.85 MHz/V | 5.47 nV/sqrt(Hz), everything in the tail, on NB | -162.9 |
-| VB | DC voltage in series with the varactor's gate bias | 5 mV | -145.5 MHz/V | 0.083 nV/sqrt(Hz), the tail's noise at the varicap gates | -161.4 |
+| core half | DC voltage in series with the half's gates | 5 mV | 6.85 and 7.41 MHz/V | 2.44 nV/sqrt(Hz), everything in the half referred to its gates | -158.6 and -157.9 |
+| tail leg | DC current added to the leg at SP or SN | 50 uA | 5.96 and 5.91 MHz/mA | 23.0 pA/sqrt(Hz), the leg's own MT and MS devices | -140.3 and -140.3 |
+| both legs | DC current added to each leg | 50 uA | 11.87 MHz/mA | 50.9 pA/sqrt(Hz) in each leg, what both share through NT (RT, CT, MREF) | -127.4 |
+| NB | DC voltage in series with the buffer legs' gate bias | 10 mV | 5.91 MHz/V | 5.47 nV/sqrt(Hz), everything in the tail, on NB | -152.8 |
+| VB | DC voltage in series with the varactor's gate bias | 5 mV | -144.9 MHz/V | 0.083 nV/sqrt(Hz), the tail's noise at the varicap gates | -161.4 |
 
 K and the terms come from the sign-off run's `noise` at tt and 25 C, which also prints each density (the
 s_ figures). The core half is offset at its gates because its flicker noise is a fluctuation of the
@@ -616,27 +622,27 @@ sensitivity of both legs together. The legs' own devices are uncorrelated and ad
 varicaps through the gate-bias resistors and the gates' capacitance, a pole near 40 kHz, far below 1 MHz,
 so its density is taken at the gates from the baseband run rather than on VB with the DC sensitivity.
 
-The low-frequency terms together, over Leeson's white term at 1 MHz, set his flicker corner, 0.3 to 1.8 MHz
+The low-frequency terms together, over Leeson's white term at 1 MHz, set his flicker corner, 0.27 to 1.7 MHz
 over the corners. The row keeps its meaning: Leeson's expression with F from `.noise` and the extracted
 tank's Q, now with the flicker corner and its low-frequency terms measured instead of assumed.
 
 | Corner | Q | Ps (dBm) | F (dB) | white | NT | legs | cores | low-frequency | corner (kHz) | Leeson | gate bias | VTUNE | Total |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 25 C | 11.82 | 0.45 | 4.53 | -126.5 | -127.0 | -139.8 | -157.2 | -126.5 | 994 | -123.5 | -129.2 | -128.3 | -121.4 |
-| tt, -20 C | 11.84 | 0.65 | 4.60 | -127.4 | -126.6 | -139.8 | -158.2 | -126.2 | 1318 | -123.7 | -130.1 | -128.9 | -121.8 |
-| tt, 85 C | 11.81 | 0.15 | 4.44 | -125.5 | -127.8 | -140.1 | -155.9 | -127.3 | 661 | -123.3 | -128.0 | -127.7 | -121.0 |
-| slow, -20 C | 11.84 | 0.93 | 4.78 | -127.5 | -129.8 | -141.0 | -152.0 | -129.1 | 682 | -125.2 | -132.3 | -129.2 | -123.1 |
-| slow, 85 C | 11.87 | 0.36 | 4.64 | -125.5 | -131.8 | -141.9 | -148.0 | -130.8 | 295 | -124.4 | -130.0 | -128.0 | -122.0 |
-| fast, -20 C | 11.82 | 0.19 | 4.32 | -127.1 | -124.8 | -139.8 | -158.0 | -124.6 | 1814 | -122.7 | -127.8 | -128.6 | -120.7 |
-| fast, 85 C | 11.79 | -0.36 | 4.19 | -125.2 | -126.0 | -140.0 | -156.4 | -125.7 | 902 | -122.4 | -125.5 | -127.4 | -119.8 |
+| tt, 25 C | 11.98 | 0.48 | 4.57 | -126.6 | -127.4 | -140.3 | -157.9 | -126.9 | 922 | -123.8 | -129.2 | -128.4 | -121.6 |
+| tt, -20 C | 12.00 | 0.68 | 4.64 | -127.4 | -127.0 | -140.3 | -158.9 | -126.6 | 1220 | -124.0 | -130.2 | -129.0 | -122.0 |
+| tt, 85 C | 11.97 | 0.17 | 4.48 | -125.6 | -128.2 | -140.5 | -156.5 | -127.7 | 614 | -123.5 | -128.0 | -127.8 | -121.1 |
+| slow, -20 C | 12.01 | 0.95 | 4.83 | -127.5 | -130.4 | -141.6 | -152.5 | -129.7 | 608 | -125.5 | -132.3 | -129.2 | -123.3 |
+| slow, 85 C | 12.05 | 0.38 | 4.69 | -125.6 | -132.3 | -142.5 | -148.4 | -131.4 | 266 | -124.6 | -130.0 | -128.0 | -122.2 |
+| fast, -20 C | 11.97 | 0.21 | 4.36 | -127.2 | -125.2 | -140.2 | -158.5 | -124.9 | 1699 | -122.9 | -127.8 | -128.7 | -120.9 |
+| fast, 85 C | 11.94 | -0.33 | 4.23 | -125.3 | -126.4 | -140.3 | -156.9 | -126.0 | 848 | -122.6 | -125.6 | -127.5 | -120.0 |
 
 Terms in dBc/Hz at 1 MHz, from the sign-off run's `noise` (model estimate with sensitivities measured on the
 extracted core, bank and varactor). The legs and cores columns give the larger of the two halves. NB, VB and
-the rest of the tuning port lie under -142 everywhere. The row holds at -119.8 dBc/Hz at worst (fast, 85 C)
-against -110, and the stretch row of -116 with 3.8 dB to spare. Against the plan's budget at the worst
-corner: the white term -125.2 (budget -124), the low-frequency terms -124.6 at worst (fast, -20 C; budget
--124), the tuning port -123.3 (budget -121) with its gate-bias term at -125.5 (budget -124), and the total
--119.8 (budget -118). The gate-bias term met its budget once the varactor's bias grew to four bodies a side
+the rest of the tuning port lie under -142 everywhere. The row holds at -120.0 dBc/Hz at worst (fast, 85 C)
+against -110, and the stretch row of -116 with 4.0 dB to spare. Against the plan's budget at the worst
+corner: the white term -125.3 (budget -124), the low-frequency terms -124.9 at worst (fast, -20 C; budget
+-124), the tuning port -123.4 (budget -121) with its gate-bias term at -125.6 (budget -124), and the total
+-120.0 (budget -118). The gate-bias term met its budget once the varactor's bias grew to four bodies a side
 (below, gate bias of the varactor).
 
 The estimate still leaves out what `.noise` at the DC bias cannot show: the tail's noise near 2 f0, which
@@ -680,13 +686,13 @@ both sidebands against -50.00, a floor of -93.3 dBc and an error of 0.27 dB, the
 line at 250 MHz/V. The baseband run of the macro shows that VB reaches the varicap gates only through the
 rhigh gate-bias resistors and the gates' capacitance (a pole near 40 kHz with the four bodies a side,
 estimated from their values), so the `noise` bench takes VB's density at the gates and its term at 1 MHz
-is -156.6 to -165.1 dBc/Hz. Toward the VB filter's 12 kHz corner the picture turns, because the PMOS
+is -156.6 to -164.9 dBc/Hz. Toward the VB filter's 12 kHz corner the picture turns, because the PMOS
 mirror of the VB leg brings its flicker noise. At fast the VB term is -48.3 dBc/Hz at 10 kHz, above the
-shared tail's -61.4 and Leeson's white -85.2, and it stays the largest term below about 30 kHz at tt and
-slow and about 40 kHz at fast (`make noise-curve`, model estimate). Those offsets lie inside any
-synthesizer loop that would hold this VCO, so no row sees them, but a larger VB filter is the lever if one
-ever does. From 50 kHz to 500 kHz the shared tail through NT leads (the varactor's gate bias at fast), and
-from 1 MHz up Leeson's white term.
+shared tail's -61.8 and Leeson's white -85.3, and it stays the largest term up to between the record's
+points at 20 kHz and 50 kHz at every corner (`make noise-curve`, model estimate). Those offsets lie inside
+any synthesizer loop that would hold this VCO, so no row sees them, but a larger VB filter is the lever if
+one ever does. From 50 kHz to 500 kHz the varactor's gate bias and the shared tail through NT lead (the
+gate bias alone at fast), and from about 1 MHz up Leeson's white term.
 
 ## Shorter frequency runs
 
@@ -723,23 +729,23 @@ without oscillation.
 on the model with its block runs at that corner and each checked against the transistor transient at a
 few points (extracted core, bank and varactor).
 
-f against all 32 codes at 0.6 V (`make sweep-codes`): every step lowers f, and the step runs from 6.2 to
-8.2 MHz at tt, 6.5 to 8.8 MHz at slow and 5.8 to 7.5 MHz at fast. Code 0 gives 2563.2, 2513.9 and 2614.5
-MHz, code 31 gives 2342.9, 2279.6 and 2410.8 MHz at tt, slow and fast, so 2440 MHz lies inside the bank at
-each corner with 8 codes to spare at slow and 5 at fast. The transient at codes 0, 16 and 31 agrees with
-the model within 0.11%, 0.13% and 0.10% at worst at tt, slow and fast.
+f against all 32 codes at 0.6 V (`make sweep-codes`): every step lowers f, and the step runs from 6.1 to
+8.2 MHz at tt, 6.4 to 8.7 MHz at slow and 5.7 to 7.5 MHz at fast. Code 0 gives 2556.3, 2507.6 and 2607.0
+MHz, code 31 gives 2337.9, 2275.2 and 2405.2 MHz at tt, slow and fast, so 2440 MHz lies inside the bank at
+each corner with 7 codes to spare at slow and 6 at fast. The transient at codes 0, 16 and 31 agrees with
+the model within 0.11%, 0.13% and 0.11% at worst at tt, slow and fast.
 
 f against VTUNE at codes 0, 16 and 31 (`make sweep-tuning`), at the three corners and at -20 C and 85 C:
 
 | Corner | Code 16, 0.2 V | Code 16, 1.0 V | Peak Kvco, codes 0 / 16 / 31 (MHz/V) | Check |
 |---|---|---|---|---|
-| tt, 25 C | 2386.1 | 2496.9 | 163 / 147 / 135 | 0.13% |
-| tt, -20 C | 2385.8 | 2499.0 | 165 / 150 / 138 | 0.14% |
-| tt, 85 C | 2385.0 | 2492.8 | 160 / 144 / 131 | 0.09% |
-| slow, -20 C | 2331.9 | 2435.1 | 152 / 137 / 124 | 0.15% |
-| slow, 85 C | 2328.9 | 2426.9 | 146 / 131 / 118 | 0.11% |
-| fast, -20 C | 2442.9 | 2567.4 | 182 / 166 / 153 | 0.15% |
-| fast, 85 C | 2443.1 | 2562.3 | 175 / 160 / 147 | 0.09% |
+| tt, 25 C | 2380.8 | 2490.6 | 161 / 146 / 133 | 0.13% |
+| tt, -20 C | 2380.5 | 2492.6 | 164 / 149 / 136 | 0.15% |
+| tt, 85 C | 2379.8 | 2486.6 | 158 / 142 / 130 | 0.10% |
+| slow, -20 C | 2327.2 | 2429.4 | 150 / 136 / 123 | 0.15% |
+| slow, 85 C | 2324.2 | 2421.3 | 145 / 130 / 117 | 0.11% |
+| fast, -20 C | 2437.0 | 2560.1 | 180 / 164 / 152 | 0.15% |
+| fast, 85 C | 2437.2 | 2555.2 | 173 / 158 / 146 | 0.10% |
 
 Frequencies in MHz; the check is the worst of the transient against the model at code 16, 0.2 V and
 1.0 V. The span shrinks toward code 31, where the bank holds more of the tank, and Kvco stays under the
@@ -926,3 +932,52 @@ model_agreement row holds the frequency. The circuit did not change, so the smal
 169.3 fF, 315.1 fF and 447.3 fF at codes 0, 16 and 31 at tt with a step of 8.97 fF, `negr` at fast and
 85 C still gives a start-up ratio of 2.047 and `trim` at tt still lands on code 16 with 1.50 MHz of
 error.
+
+## Start-up ratio at the held code
+
+`negr` used to judge the start-up ratio at the two codes it estimated as the trim's at its own corner,
+from small-signal f scaled by the large-signal shift measured there. The part is trimmed once at 1.2 V
+and 25 C and keeps that code, and at ff and 85 C the estimate gave codes 24 and 25 where the trim picks
+26. The bench now runs the trim's counts at 1.2 V and 25 C at the corner's process
+(`stepped_trim` in `tacit_tank/trim.py`, which reaches the code that `trim` picks in two to five counts
+instead of five or six), holds that code at the corner's supply and temperature, and takes the least ratio
+over VTUNE 0.2 V, 0.6 V and 1.0 V. `signoff/startup_crossings.toml` judges the same row at the two
+crossings where it is least. With the followers at 15 um:
+
+| Transistors, passives | VDD, temperature | Code | Ratio at VTUNE 0.2 / 0.6 / 1.0 V |
+|---|---|---|---|
+| ff, bcs | 1.08 V, 85 C | 26 | 1.989 / 2.167 / 2.380 |
+| ss, bcs | 1.08 V, 85 C | 29 | 1.995 / 2.152 / 2.325 |
+| ff, bcs (the fast corner) | 1.32 V, 85 C | 26 | 2.030 / 2.211 / 2.440 |
+
+At 1.08 V and 85 C the core's negative conductance is least, and at VTUNE 0.2 V and a high code the
+varactor and the bank put their most capacitance and loss on the tank, so the tank runs at the bottom of
+the band, where the coil's loss conductance is largest. Each code up costs about 0.017 of ratio. Three
+changes were tried on copies of the netlists (`negr` at both crossings, `trim` and `tune` where given):
+
+| Change | ff, 1.08 V, 85 C (code) | ss, bcs, 1.08 V, 85 C (code) | Code 16 at tt, trim's count (MHz) | Upper tuning end, ss, bcs, 1.08 V, 85 C (MHz) |
+|---|---|---|---|---|
+| none | 1.989 (26) | 1.995 (29) | 2438.0 | 2483.6 |
+| C1 and C2 3.5% larger in area | 2.044 (24) | 2.066 (26) | 2423.5 | 2488.3 |
+| p-well 50 Ohm a box | 2.026 (26) | 2.031 (29) | 2438.1 | 2483.0 |
+| followers 20 um | 2.025 (25) | 2.036 (28) | | |
+| followers 22.5 um | 2.034 (25) | 2.047 (28) | 2432.2 | 2483.7 |
+| followers 25 um | 2.041 (25) | 2.076 (27) | | |
+| followers 30 um | 2.072 (24) | 2.093 (27) | | |
+
+The divider is the direct lever, since the ratio follows its share, but the 2 codes it takes from the bank
+put code 16 at tt 0.68% below 2440 MHz, past the 0.5% that keeps the trim range centred on the corners.
+Halving the p-well resistance would need four rings a box (the kit's rwello per ring depends only on the
+finger width) and lowered the upper tuning end at ss with bcs passives by 0.6 MHz, with no change of
+code. The source follower's input conductance into a capacitive load is negative, about -w^2 Cgs C_L / gm
+while gm is well above w C_L, so a wider follower gives back more of the bank's and varactor's loss, and
+the capacitance it adds moves every trimmed code down, where the bank loads the tank less. `make shares`
+puts the buffer at 23.4 fF and -80 uS a side with 15 um and 28.4 fF and -109 uS with 22.5 um (tt,
+2.44 GHz, schematic), against the coil's 1770 uS. The followers are now 22.5 um, which keeps code 16 at tt
+at 2429.8 MHz (`vco`, 0.42% low) and every row at every corner and crossing where it held. The ratio
+counts on the mixer's 0.3 pF: with a smaller load the followers give back less.
+
+At ss with bcs passives, 1.08 V and 85 C the upper tuning end reads 2483.7 MHz in `tune` (28 ns runs,
+code 28 held), 0.3 MHz short of 2484 MHz, as it read 2483.6 MHz at code 29 with the 15 um followers. That
+point is not one of the crossings of `make crossings` and is listed as `tuning_high_ss_bcs_hot` in
+`signoff/pending`.
