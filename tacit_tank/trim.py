@@ -42,15 +42,48 @@ def _reading(value, code):
     return number
 
 
+class _Counts:
+    """Each code's first reading, which the search compares; the verify reads afresh."""
+
+    def __init__(self, measure):
+        self.measure = measure
+        self.measured = {}
+
+    def __call__(self, code):
+        if code not in self.measured:
+            self.measured[code] = _reading(self.measure(code), code)
+        return self.measured[code]
+
+
+def _closer(frequency, code, target, bits, limit, checked=()):
+    """The closer of the highest code at or above target and the next one, then its verified error.
+
+    Each code in checked, and the lower of the two, must give more than the code above it.
+    """
+    top = (1 << bits) - 1
+    if code == 0 and frequency(0) < target:
+        candidates = [0]
+    elif code == top:
+        candidates = [top]
+    else:
+        candidates = [code, code + 1]
+    for lower in [min(code, top - 1), *checked]:
+        if frequency(lower + 1) >= frequency(lower):
+            raise TrimError(f"code {lower + 1} does not lower the frequency from code {lower}")
+    best = min(candidates, key=lambda each: abs(frequency(each) - target))
+
+    # verify with a fresh reading
+    verified = _reading(frequency.measure(best), best)
+    first = frequency.measured[best]
+    if abs(verified - first) > VERIFY_MHZ:
+        raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {first:.3f} MHz")
+    error = abs(verified - target)
+    return TrimResult(best, verified, error, error <= limit, dict(frequency.measured))
+
+
 def trim(measure, target=TARGET_MHZ, bits=BITS, limit=LIMIT_MHZ):
     """Return the code whose frequency lies closest to target, and its verified error."""
-    top = (1 << bits) - 1
-    measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = _reading(measure(code), code)
-        return measured[code]
+    frequency = _Counts(measure)
 
     # successive approximation: the highest code still at or above target
     code = 0
@@ -58,25 +91,7 @@ def trim(measure, target=TARGET_MHZ, bits=BITS, limit=LIMIT_MHZ):
         trial = code | (1 << bit)
         if frequency(trial) >= target:
             code = trial
-
-    # closer of the two codes around target
-    if code == 0 and frequency(0) < target:
-        candidates = [0]
-    elif code == top:
-        candidates = [top]
-    else:
-        candidates = [code, code + 1]
-    lower = min(code, top - 1)
-    if frequency(lower + 1) >= frequency(lower):
-        raise TrimError(f"code {lower + 1} does not lower the frequency from code {lower}")
-    best = min(candidates, key=lambda each: abs(frequency(each) - target))
-
-    # verify with a fresh reading
-    verified = _reading(measure(best), best)
-    if abs(verified - measured[best]) > VERIFY_MHZ:
-        raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {measured[best]:.3f} MHz")
-    error = abs(verified - target)
-    return TrimResult(best, verified, error, error <= limit, dict(measured))
+    return _closer(frequency, code, target, bits, limit)
 
 
 def trimmed_code(measure, start, target=TARGET_MHZ, bits=BITS):
@@ -89,12 +104,7 @@ def trimmed_code(measure, start, target=TARGET_MHZ, bits=BITS):
     top = (1 << bits) - 1
     if not 0 <= start <= top:
         raise TrimError(f"start code {start} out of range")
-    measured = {}
-
-    def frequency(code):
-        if code not in measured:
-            measured[code] = _reading(measure(code), code)
-        return measured[code]
+    frequency = _Counts(measure)
 
     # the highest code still at or above target, or 0
     code = start
@@ -104,27 +114,8 @@ def trimmed_code(measure, start, target=TARGET_MHZ, bits=BITS):
     else:
         while code > 0 and frequency(code) < target:
             code -= 1
-    if code == 0 and frequency(0) < target:
-        candidates = [0]
-    elif code == top:
-        candidates = [top]
-    else:
-        candidates = [code, code + 1]
-
-    # the pair that trim() checks, and every other pair counted
-    frequency(min(code, top - 1) + 1)
-    frequency(min(code, top - 1))
-    counted = sorted(measured)
-    for lower, upper in zip(counted, counted[1:]):
-        if upper == lower + 1 and measured[upper] >= measured[lower]:
-            raise TrimError(f"code {upper} does not lower the frequency from code {lower}")
-    best = min(candidates, key=lambda each: abs(frequency(each) - target))
-
-    verified = _reading(measure(best), best)
-    if abs(verified - measured[best]) > VERIFY_MHZ:
-        raise TrimError(f"code {best}: verify read {verified:.3f} MHz after {measured[best]:.3f} MHz")
-    error = abs(verified - target)
-    return TrimResult(best, verified, error, error <= LIMIT_MHZ, dict(measured))
+    neighbours = [lower for lower in sorted(frequency.measured) if lower + 1 in frequency.measured]
+    return _closer(frequency, code, target, bits, LIMIT_MHZ, neighbours)
 
 
 def stepped_trim(measure, first=FIRST_CODE, step=CODE_STEP, target=TARGET_MHZ, bits=BITS):
