@@ -41,7 +41,7 @@ prints each block's share, and the design notes show how the balance was reached
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 V to 1.32 V | |
-| IREF | input | 100 uA into the pin | always flows, so the bias and its filter are settled before EN |
+| IREF | input | 100 uA into the pin | must flow for at least 150 us before EN rises or the trim's first count, since VB and the varactor's gates settle with a time constant of about 20 us (datasheet); it then always flows |
 | EN | input | 0 or VDD | switches the core tail and buffer legs |
 | VTUNE | input | 0.2 V to 1.0 V | varactor well, higher voltage gives higher frequency |
 | B4 to B0 | input | 0 or VDD | trim code, B4 the MSB, a higher code gives a lower frequency |

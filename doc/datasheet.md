@@ -13,11 +13,18 @@ varactor pair tunes the band from VTUNE.
 |---|---|---|---|
 | VDD | supply | 1.08 V to 1.32 V | the macro holds its own decoupling |
 | VSS | supply | 0 V | |
-| IREF | input | 100 uA into the pin | must flow whenever VDD is up, so that the bias and its filters are settled before EN |
+| IREF | input | 100 uA into the pin | must flow for at least 150 us before EN rises or the trim's first count is taken, and whenever VDD is up after that |
 | EN | input | 0 or VDD | high enables the core's tail and the buffer's current legs |
 | VTUNE | input | 0.2 V to 1.0 V | varactor well; a higher voltage gives a higher frequency |
 | B4 to B0 | input | 0 or VDD | trim code, B4 the MSB; a higher code gives a lower frequency |
 | OUTP, OUTN | output | about VDD - VGS | differential output into the mixer's gates |
+
+IREF sets every bias, and the one that settles slowest is VB, the bias of the varactor's gates. VB is
+filtered by RV (600 kOhm) into CV (21.7 pF) and from there charges the two gates, 4.55 pF each behind
+912 kOhm, so the slowest time constant is about 20 us at tt (hand calculation from the schematic's
+values). Each millivolt still missing on the gates moves the frequency by about 0.15 MHz (the VB
+sensitivity under Results). After 150 us of IREF the gates are within about 0.3 mV of their level, 0.04
+MHz at tt, where 100 us would leave 3 mV, 0.45 MHz.
 
 ## Operating conditions
 
@@ -38,7 +45,7 @@ outside the macro and applied to B4 to B0 in use. `tacit_tank/trim.py` holds the
 passes it a function that sets a code and returns the counted frequency in MHz, so the same code runs on
 the tester and in the testbenches.
 
-1. Power the macro, let IREF flow, set VTUNE to 0.6 V and raise EN.
+1. Power the macro, let IREF flow for at least 150 us, set VTUNE to 0.6 V and raise EN.
 2. Start from code 0. For each bit from B4 down to B0, set it, count the frequency over at least 20
    cycles after the output has settled, and keep the bit if the frequency is still at or above 2440 MHz.
 3. The search ends on the highest code at or above 2440 MHz. Count that code and the next one up, and
