@@ -81,7 +81,7 @@ extracted core, bank and varactor, unless the row names another run.
      - R4, and a 1 mV differential charge kick onto the EN-low operating point, with no uic (under
        uic the kit's OSDI devices pull the bias filters down, design notes) and no coil current
      - ``vco`` prints kick_mv and seed_mv at EN + 2 ns; ``make settle``
-     - built; kick_mv 1.000 at every corner, and the 300 ns amplitude within 0.55% of the 2 us one
+     - built; kick_mv 1.000 at every corner, and the 200 ns amplitude within 0.85% of the 2 us one
    * - R9
      - VTUNE through 10 kOhm at 350 MHz/V gives -110 dBc/Hz at 1 MHz alone, and the varactor gate bias
        resistors add the same kind of term.
@@ -285,7 +285,7 @@ extracted core, bank and varactor, unless the row names another run.
        bank's Q at the swing judged by a row of its own and the settling recorded
      - row bank_q16_swing of ``signoff/vco_bank.toml``; ``make bank-settle`` (design notes)
      - Q at the swing from 16 ns 91.0, 74.7 and 91.7 at tt, slow and fast against 50; code 8 at slow
-       0.49 MHz higher at 400 ns than in the 16 to 28 ns window; the model keeps the ``.ac`` bank, since
+       0.48 MHz higher at 400 ns than in the 16 to 28 ns window; the model keeps the ``.ac`` bank, since
        the driven bank moved it away from the transients
    * - R35
      - The noise estimate took Leeson's flicker corner at the core device's own, 12.4 to 12.9 dB by

@@ -132,8 +132,8 @@ extracted).
 ![start-up](startup.png)
 
 Impulse sensitivity of TP and SP against phase at tt, code 16 and 0.6 V, from charge kicks at 16 phases
-and two sizes (`make isf`, extracted). Its white phase-noise term at 1 MHz is -124.3 dBc/Hz with the core
-at its bias and -125.4 dBc/Hz with the core's noise modulated over the cycle, against Leeson's -126.5.
+and two sizes (`make isf`, extracted). Its white phase-noise term at 1 MHz is -124.4 dBc/Hz with the core
+at its bias and -125.5 dBc/Hz with the core's noise modulated over the cycle, against Leeson's -126.6.
 
 ![impulse sensitivity](isf.png)
 

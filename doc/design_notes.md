@@ -372,10 +372,10 @@ table come from the rerun.
 ## Settling to 2 us
 
 `make settle` runs the `vco` start-up run at slow (-20 C, 1.08 V) out to 2 us. The tank's swing over
-the last 40 ns before 200 ns, where the `vco` run stops, is 3154 mVpp, and over the last 40 ns before 2 us
-3181 mVpp, 0.86% more (the outputs 1258 and 1265 mVpp), so the vco run's final amplitude is final within
+the last 40 ns before 200 ns, where the `vco` run stops, is 3168 mVpp, and over the last 40 ns before 2 us
+3195 mVpp, 0.85% more (the outputs 1347 and 1353 mVpp), so the vco run's final amplitude is final within
 the 3% asked. t90 is 14.7 ns against the 200 ns reference and 15.1 ns against the 2 us one (extracted
-core, bank and varactor). The run stopped at 300 ns before: at tt its t90 read the same 13.76 ns whether
+core, bank and varactor, 22.5 um followers). The run stopped at 300 ns before: at tt its t90 read the same 13.76 ns whether
 the run stopped at 150, 200 or 300 ns, its swing moved 0.1% and its f 0.02 MHz (a script on the sign-off
 run's waveforms, not kept), so the 100 ns past the row's window went. Before the benches stopped using uic,
 the same run showed 5.7% (see the seed section).
@@ -406,6 +406,8 @@ VSS by its bias resistors, 1.35 V against 1.65 V. The largest drain-source volta
 The box junction (p-well against the NWell at VDD) stays reverse-biased throughout, by 12 mV (fast) and
 10 mV (slow) at the top of the source's swing. The p-well runs up to 74 mV (fast) and 78 mV (slow) above
 the source it is tapped to in each cycle, through the 150 Ohm estimate, far from turning its junction on.
+`make stress` now stops on the drawn bank, whose extracted netlist has no node x1.xbank.sn3_0, so these
+schematic figures have not been run again on the drawn cells or with the 22.5 um followers.
 
 ## The drawn cells
 
@@ -672,11 +674,11 @@ the tone shows at the sidebands' two frequencies.
 
 | Tone | K of the leg | A | Predicted | Lower sideband | Upper sideband | Floor | Error |
 |---|---|---|---|---|---|---|---|
-| 10 MHz | 6.26 MHz/mA | 10.10 uA | -50.00 dBc | -50.29 dBc | -50.29 dBc | -102.9 dBc | 0.29 dB |
+| 10 MHz | 6.03 MHz/mA | 10.49 uA | -50.00 dBc | -50.28 dBc | -50.28 dBc | -93.7 dBc | 0.28 dB |
 
 Figures from `make fm-check` (tt, extracted core, bank and varactor). Its record rows hold the error at most
-1 dB and the sideband at least 20 dB over the floor. The same bench measures VTUNE beside the tone at 145.5
-MHz/V, against the model's 147.2 MHz/V between 0.6 V and 0.7 V that the tuning terms take. The first run, with gear at 4 ps, read -50.27 dBc on
+1 dB and the sideband at least 20 dB over the floor. The same bench measures VTUNE beside the tone at 144.0
+MHz/V, against the model's 146.7 MHz/V between 0.6 V and 0.7 V that the tuning terms take. The first run, with gear at 4 ps, read -50.27 dBc on
 both sidebands against -50.00, a floor of -93.3 dBc and an error of 0.27 dB, the slope of 6.27 MHz/mA being
 1.8% high for the window as above.
 
@@ -761,7 +763,7 @@ and SP instead, on the macro at tt, 25 C, code 16 and 0.6 V. The core, the bank 
 their extracted netlists and the tail and the buffer from their schematics, as in the sign-off run.
 
 The macro starts as every bench starts it (`tacit_tank/macro.py`). A first run finds the reference cycle,
-the first rising zero crossing of TP - TN after 16 ns at 2438.1 MHz. It also checks that the swing has
+the first rising zero crossing of TP - TN after 16 ns at 2432.2 MHz. It also checks that the swing has
 settled: the ten cycles before that crossing and the last ten of the 31 ns run differ by 0.69%, inside
 the 1% the bench allows. A bench current source then puts a 4 ps pulse (1 ps edges) into TP, or into SP,
 at one of 16 phases spread evenly over the reference cycle. Each kick is run at two sizes, 0.25% and 0.5%
@@ -779,14 +781,14 @@ Every kicked run carries the pulses of all 16 phases into both nodes, all of zer
 and so does the unkicked run. ngspice breaks its time step at every edge of a pulse source, and a run
 with sixteen empty pulses read 43 fs from one without any (a script on a copy, not kept), about as much
 as the shift of a small kick.
-With the same breakpoints in every run, the two kick sizes agree within 0.13% of the node's largest
-|Gamma| at every phase (the bench fails a point beyond 2%), and the shift moves by at most 0.13% between
+With the same breakpoints in every run, the two kick sizes agree within 0.18% of the node's largest
+|Gamma| at every phase (the bench fails a point beyond 2%), and the shift moves by at most 0.06% between
 the first and second half of the measured crossings (the bench fails a point beyond 1%). No point failed.
 
 | Node | C_node | V_peak | q_max | Kicks | Gamma_rms | Gamma_dc | Largest Gamma |
 |---|---|---|---|---|---|---|---|
-| TP | 1.063 pF | 0.784 V | 0.834 pC | 2.16 and 4.31 fC | 0.291 | -0.021 | -0.445 at 135 deg |
-| SP | 1.704 pF | 0.372 V | 0.634 pC | 1.58 and 3.16 fC | 0.083 | -0.026 | -0.160 at 157.5 deg |
+| TP | 1.073 pF | 0.788 V | 0.845 pC | 2.17 and 4.33 fC | 0.293 | -0.021 | -0.449 at 135 deg |
+| SP | 1.709 pF | 0.373 V | 0.638 pC | 1.59 and 3.17 fC | 0.082 | -0.025 | -0.160 at 157.5 deg |
 
 Phases are counted from the rising zero crossing of TP - TN, where TP is rising. A lone tank would give
 TP half a cosine (TP carries half of the differential charge), with its negative peak at 180 deg. TP's
@@ -812,28 +814,28 @@ the P side, with the same Gamma_rms and the same density.
 
 | Source | Node, ISF | Density, each side | L at 1 MHz |
 |---|---|---|---|
-| Tank loss: coil, bank, varactor and buffer (model's G at the swing) | TP and TN, Gamma_TP | 4kT (2 G) = 3.01e-23 A^2/Hz | -130.3 dBc/Hz |
-| Core (channel noise and p-well taps), at the DC bias | SP and SN, Gamma_SP | 4.53e-22 A^2/Hz | -127.1 dBc/Hz |
-| Core channel noise, modulated over the cycle | SP and SN, Gamma_SP times the modulation | 4.53e-22 A^2/Hz at the DC bias | -129.6 dBc/Hz |
-| Tail legs, at the DC bias | SP and SN, Gamma_SP | 2.02e-22 A^2/Hz | -130.6 dBc/Hz |
-| Total, core at the DC bias | | | -124.3 dBc/Hz |
-| Total, core modulated | | | -125.4 dBc/Hz |
+| Tank loss: coil, bank, varactor and buffer (model's G at the swing) | TP and TN, Gamma_TP | 4kT (2 G) = 2.99e-23 A^2/Hz | -130.4 dBc/Hz |
+| Core (channel noise and p-well taps), at the DC bias | SP and SN, Gamma_SP | 4.53e-22 A^2/Hz | -127.2 dBc/Hz |
+| Core channel noise, modulated over the cycle | SP and SN, Gamma_SP times the modulation | 4.53e-22 A^2/Hz at the DC bias | -129.7 dBc/Hz |
+| Tail legs, at the DC bias | SP and SN, Gamma_SP | 2.02e-22 A^2/Hz | -130.7 dBc/Hz |
+| Total, core at the DC bias | | | -124.4 dBc/Hz |
+| Total, core modulated | | | -125.5 dBc/Hz |
 
-The core's and the tail's densities come from `.noise` at 2440.2 MHz with both gates tied to VDD and each
+The core's and the tail's densities come from `.noise` at 2433.9 MHz with both gates tied to VDD and each
 source node shorted to ground through a meter, so each device's noise is read where it is injected
 (`side_noise` in `tacit_tank/isf.py`). The noise-modulating function is the square root of one core
 finger's drain noise at the gate-source and drain-source voltages of the reference cycle, at 64 phases,
 over the same finger's noise at the DC bias, each from `.noise` of that finger alone (`channel_noise`).
-Its rms is 1.19, since the finger goes into triode near the top of the swing and makes more noise there
+Its rms is 1.20, since the finger goes into triode near the top of the swing and makes more noise there
 than at its bias. But it conducts while Gamma_SP is small, so the modulated ISF has an rms of 0.062
-against 0.083.
+against 0.082.
 
-In the same record, Leeson's white term is -126.5 dBc/Hz (F 4.53 dB, Q 11.82, Ps 0.45 dBm, the `noise`
-bench's figures at tt) and -131.0 dBc/Hz with F = 1. The tank's own term agrees with Leeson's F = 1 within
+In the same record, Leeson's white term is -126.6 dBc/Hz (F 4.54 dB, Q 11.93, Ps 0.46 dBm, the `noise`
+bench's figures at tt) and -131.1 dBc/Hz with F = 1. The tank's own term agrees with Leeson's F = 1 within
 0.7 dB. The ISF puts the whole white term 1.1 dB (core modulated) to 2.2 dB (core at its bias) above
 Leeson's, mostly because the source nodes carry the core's and the tail's noise with a larger weight than
 `.noise` at the DC bias gives them at the tank. At tt it stays inside the plan's -124 dBc/Hz for the
-white term, by 0.25 dB with the core at its bias. The worst corner was not run, but Leeson's white term is
+white term, by 0.4 dB with the core at its bias. The worst corner was not run, but Leeson's white term is
 1.3 dB worse at fast, 85 C than at tt, so the ISF estimate there is likely to be above -124 dBc/Hz.
 
 The estimate leaves out the following:
@@ -845,10 +847,11 @@ The estimate leaves out the following:
   loss move over the cycle.
 - TN and SN are not kicked. Their ISF is taken as the mirror of TP's and SP's.
 - Sixteen phases resolve Gamma up to its seventh harmonic, and higher ones alias into the rms.
-- Only the white term is formed. Gamma_dc is small at both nodes (-0.021 at TP, -0.026 at SP), so the
+- Only the white term is formed. Gamma_dc is small at both nodes (-0.021 at TP, -0.025 at SP), so the
   core's flicker noise should convert weakly, but no flicker term is computed here.
 
-`make isf` ran 72 ngspice runs, two at a time, in 19 min 14 s on a shared eight-core machine.
+`make isf` ran 72 ngspice runs, two at a time, in 26 min 12 s on an eight-core machine, with the
+followers at 22.5 um.
 `make isf-plot` draws `doc/isf.png` from the record.
 
 ## The bank's off units at the swing
@@ -886,10 +889,10 @@ The settling shows in the frequency. `make bank-settle` runs the macro at code 8
 
 | Window (ns) | 16 to 28 | 88 to 100 | 188 to 200 | 388 to 400 |
 |---|---|---|---|---|
-| f (MHz) | 2442.509 | 2442.814 | 2442.944 | 2443.003 |
+| f (MHz) | 2436.736 | 2437.029 | 2437.158 | 2437.216 |
 
-The frequency rises by 0.49 MHz after the trim's window, less than a tenth of a step (0.53 MHz with the
-earlier gear runs at 2 ps).
+The frequency rises by 0.48 MHz after the trim's window, less than a tenth of a step (0.49 MHz with the
+15 um followers, 0.53 MHz with the earlier gear runs at 2 ps).
 
 We first tried to hold the off nodes where they end up anyway, so that the swing never reaches the
 junctions. Every inner node got an NMOS from VDD with its gate and source on the node (0.5u/0.5u). It
