@@ -314,8 +314,8 @@ extracted core, bank and varactor, unless the row names another run.
        accurate as gear at 2 ps in about 60% of the time; three runs a port; trim and tune count each code
        once; ``vco`` stops at 200 ns; CI at most 1400 s on 8 cores
      - the README's CI time, measured on a clean clone
-     - 1335 s on eight cores and 4320 s (72 minutes) on two, both on a clean clone of the same commit
-       (README)
+     - 1335 s on eight cores and 4320 s (72 minutes) on two, both on a clean clone of the same commit;
+       since then the spec step fell from 1994 s to 1730 s on a slower machine (README)
    * - R42
      - The tuning-port terms at fast, 85 C were -122.6 (gate bias) and -127.4 (VTUNE's source), -121.4
        together, against a -124 gate-bias line.

@@ -182,6 +182,14 @@ row at both temperatures of each corner and the stretch row at each corner's own
 sensitivity transients, up to four at a time. The frequency runs integrate by the trapezoidal rule at 4 ps,
 which paid for them (design notes, shorter frequency runs).
 
+`negr` now counts the trim at 1.2 V and 25 C in every run, and `tune` finds its held code in two to five
+counts instead of five or six, which pays for it. These were timed on a second, slower eight-core machine,
+not on the build machine. There, `signoff run signoff/tacit-tank.toml` alone at commit 45bb7f6 took 2170 s
+(spec 1994 s, faults 174 s), and `bash .ci/run` on a clean clone of commit f2d1176 with an empty HOME
+printed `CI wall time: 2176 s` (spec 1730 s, faults 165 s, `startup_crossings` 107 s beside the drawn
+cells), with SIGNOFF PASS on every configuration but `vco_core`, OPEN on its 'tool:' row. The two-core
+time of this commit was not measured.
+
 ## Layout of the project
 
 | Path | Contents |
