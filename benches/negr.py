@@ -6,11 +6,11 @@ import sys
 import numpy as np
 
 from tacit_tank.bench import run
-from tacit_tank.macro import TUNING, bits, oscillation
+from tacit_tank.macro import TUNING, bits, held_code
 from tacit_tank.measure import MeasurementError
 from tacit_tank.negres import AnalysisError, crossings, even_mode, half_devices, oscillation_point, series_feedback
-from tacit_tank.spice import Environment, SimulationError, differential, figure, read_complex, retargeted
-from tacit_tank.trim import TARGET_MHZ, TRIM_TEMP, TRIM_VDD, TRIM_VTUNE, simulated, stepped_trim
+from tacit_tank.spice import Environment, SimulationError, differential, figure, read_complex
+from tacit_tank.trim import TARGET_MHZ, TRIM_TEMP, TRIM_VDD, TRIM_VTUNE
 
 ODD_BAND = "lin 801 1.5g 3.5g"
 EVEN_BAND = "dec 200 0.5g 15g"
@@ -177,10 +177,9 @@ def main():
     figure("even_ratio", ratio_even)
 
     # the code that the trim picks at 1.2 V and 25 C, held here as in the part
-    tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
-    counter = simulated(lambda code: oscillation(tester, code, CENTRE_VTUNE, tag="_trim")[0])
     try:
-        codes = [stepped_trim(counter).code]
+        code, counter = held_code(env)
+        codes = [code]
         figure("trim_transients", len(counter.counts))
         if (env.vdd, env.temp) == (TRIM_VDD, TRIM_TEMP):
             figure("large_signal_shift_pct", (1 - counter(CENTRE_CODE) / (f_direct / 1e6)) * 100)

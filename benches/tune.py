@@ -2,16 +2,15 @@
 """tune bench: trim at 1.2 V and 25 C, then hold the code and sweep the tuning port here."""
 
 from tacit_tank.bench import run
-from tacit_tank.macro import TUNING, oscillation
-from tacit_tank.spice import Environment, figure, retargeted
-from tacit_tank.trim import TRIM_TEMP, TRIM_VDD, TRIM_VTUNE, simulated, stepped_trim
+from tacit_tank.macro import TUNING, held_code, oscillation
+from tacit_tank.spice import Environment, figure
+from tacit_tank.trim import TRIM_VTUNE
 from tacit_tank.tuning import tuning_figures
 
 
 def main():
     env = Environment()
-    tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
-    code = stepped_trim(simulated(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0])).code
+    code, _ = held_code(env)
     figure("code", code)
 
     frequencies = {}

@@ -3,7 +3,8 @@
 import re
 
 from .measure import frequency, fundamental, swing
-from .spice import read_table
+from .spice import read_table, retargeted
+from .trim import TRIM_TEMP, TRIM_VDD, TRIM_VTUNE, simulated, stepped_trim
 
 SUPPLY_OHM = 0.5
 SOURCE_OHM = 1e3
@@ -113,3 +114,13 @@ def tank_oscillation(env, code, vtune, tag=""):
     start = SETTLE_NS * 1e-9
     f_hz = frequency(time, tank, start)
     return f_hz / 1e6, float(abs(fundamental(time, tank, f_hz, start)))
+
+
+def held_code(env):
+    """The code that the trim picks at 1.2 V and 25 C at env's process and seed, and the counter it read.
+
+    The part is trimmed once there and keeps the code, so a bench at another supply or temperature holds it.
+    """
+    tester = retargeted(env, TRIM_VDD, TRIM_TEMP, "trim")
+    counter = simulated(lambda code: oscillation(tester, code, TRIM_VTUNE, tag="_trim")[0])
+    return stepped_trim(counter).code, counter

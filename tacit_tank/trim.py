@@ -119,7 +119,7 @@ def trimmed_code(measure, start, target=TARGET_MHZ, bits=BITS):
 
 
 def stepped_trim(measure, first=FIRST_CODE, step=CODE_STEP, target=TARGET_MHZ, bits=BITS):
-    """trim()'s answer from two to four counts: measure must count each code once (simulated()).
+    """trim()'s answer from two to five counts: measure must count each code once (simulated()).
 
     The bank's capacitance adds with code, so (target / f)^2 is a straight line in code. A count at first
     and the nominal step give a guess, a count there fixes the line, and trimmed_code() steps from the

@@ -357,7 +357,8 @@ the code that the trim picks at 1.2 V and 25 C, as the part does.
 | slow transistors, fast passives (ss, 1.08 V, -20 C, bcs) | 2.19 (28) | 0.55 | 13.1 | 28, 0.3 | 2387.0, 2490.5 | 1306 |
 | fast transistors, slow passives (ff, 1.32 V, 85 C, wcs) | 2.44 (5) | 0.45 | 18.3 | 5, 1.8 | 2384.3, 2498.8 | 1373 |
 
-Every row holds at every crossing (`make crossings` with the followers at 22.5 um). The start-up ratio is
+Every row holds at every crossing (`make crossings` with the followers at 22.5 um, extracted core, bank
+and varactor). The start-up ratio is
 least fast and hot at 1.08 V, 2.03 at code 25 and VTUNE 0.2 V, and `signoff/startup_crossings.toml`
 keeps that crossing as a row, with ss and bcs passives at 1.08 V and 85 C beside it (2.05 at code 28).
 Slow transistors with fast passives trim to code 28 at the crossing itself, three codes under the top;
@@ -945,7 +946,8 @@ and 25 C and keeps that code, and at ff and 85 C the estimate gave codes 24 and 
 (`stepped_trim` in `tacit_tank/trim.py`, which reaches the code that `trim` picks in two to five counts
 instead of five or six), holds that code at the corner's supply and temperature, and takes the least ratio
 over VTUNE 0.2 V, 0.6 V and 1.0 V. `signoff/startup_crossings.toml` judges the same row at the two
-crossings where it is least. With the followers at 15 um:
+crossings where it is least. With the followers at 15 um (`negr` through `signoff sim`, extracted core,
+bank and varactor):
 
 | Transistors, passives | VDD, temperature | Code | Ratio at VTUNE 0.2 / 0.6 / 1.0 V |
 |---|---|---|---|
@@ -956,7 +958,8 @@ crossings where it is least. With the followers at 15 um:
 At 1.08 V and 85 C the core's negative conductance is least, and at VTUNE 0.2 V and a high code the
 varactor and the bank put their most capacitance and loss on the tank, so the tank runs at the bottom of
 the band, where the coil's loss conductance is largest. Each code up costs about 0.017 of ratio. Three
-changes were tried on copies of the netlists (`negr` at both crossings, `trim` and `tune` where given):
+changes were tried on copies of the netlists (`negr` at both crossings, `trim` and `tune` where given,
+extracted core, bank and varactor, the tail and buffer from their schematics):
 
 | Change | ff, 1.08 V, 85 C (code) | ss, bcs, 1.08 V, 85 C (code) | Code 16 at tt, trim's count (MHz) | Upper tuning end, ss, bcs, 1.08 V, 85 C (MHz) |
 |---|---|---|---|---|
